@@ -1,0 +1,41 @@
+# elk-loom user targets
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/elk_loom.toml
+CH ?= 850
+CORNER ?= typ
+
+.PHONY: all test logic plan tone sim signoff clean
+
+all: logic
+
+# measurement, plan and pattern tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Verilator library of elk_demux for d_cosim
+logic: build/logic/elk_cosim.so
+
+build/logic/elk_cosim.so: rtl/elk_demux.sv benches/logic/elk_cosim.v benches/logic/elk_demux_bench.sv benches/logic/elk_patterns.svh
+	bash benches/logic/build_cosim.sh
+
+# frequency plan of every channel centre
+plan:
+	$(PYTHON) -m elk_loom.plan
+
+# transistor tone at one channel, every spur printed
+tone: logic
+	CH=$(CH) $(SIGNOFF) sim $(CONFIG) tone --corner $(CORNER)
+	cat build/signoff/elk_loom.sim.tone/spec/tone/$(CORNER)/command.log
+
+# one bench at one corner, as while designing
+sim: logic
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the whole sign-off
+signoff: logic
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by readers who had only the
+specification and the plan, and again later by a second reading of the plan.
+Each finding below was fixed in the plan or the design. The last column names
+the test or run that covers it, and says where that part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - frame rose on the same edge as load[N-1], so in d_cosim path N-1 could
+       load the next frame's sample. Every fourth slot was then wrong by up to
+       31 LSB.
+     - high
+     - frame rises in the middle of slot N-1 from a falling-edge stage, and
+       path N-1 loads from a shadow register copied on load[0].
+     - func bench (each slot must play the sample its frame edge wrote, in
+       every mode). The logic bench's latency check and flow_hold_slack are
+       not built yet.
+   * - R2
+     - The rank was written one slot before load[0], which leaves negative
+       setup slack at the slow corner with the clock tree.
+     - high
+     - Every register-to-register transfer has at least 1.5 slots.
+     - flow_setup_slack, not built yet.
+   * - R3
+     - A 64-sample tone record put every bin on a harmonic alias and hid the
+       timing tones.
+     - high
+     - 188 slots with J=85, 16 points a slot, interleaving tones from the
+       error record, harmonics from the output with the ideal codes' spur
+       beside them.
+     - tone bench, and tests/test_spectrum.py (ideal codes below -90 dBc,
+       1 % gain error within 0.5 dB of its formula, 2 ps shift within 1 dB,
+       the 850 and 474 MHz labels).
+   * - R4
+     - A 1.5 ps skew budget failed the five-sample tone row 9 to 18 % of the
+       time.
+     - medium
+     - Each edge's skew at most 0.8 ps (1 sigma), systematic at most 1 ps.
+     - interleave_850 over five samples (tone bench). The per-edge skew print
+       of the characterisation is not built yet.
+   * - R5
+     - One skew per path in the model missed the pulse-width error between
+       the two edges, and bench elements placed ahead of the DAC moved every
+       mismatch draw.
+     - high
+     - The model takes both crossings. Every deck instantiates X elk_dac
+       first.
+     - Every deck in benches/ starts with Xdac. The model, model_agreement
+       and the pulse-width model test are not built yet.
+   * - R6
+     - At DC the ring holds no token, so the DC benches passed no path or
+       every path.
+     - high
+     - Static test mode (hold, hsel) passes one path and dumps the others.
+     - linearity and headroom benches (each path held in turn), func with
+       hold low.
+   * - R7
+     - Headroom budgeted at slow_cold only, while VDSAT and the switch drop
+       grow with temperature.
+     - high
+     - Source VDSAT at most 0.22 V and switch drop at most 40 mV at slow_hot.
+     - headroom bench at slow_hot.
+   * - R8
+     - model_agreement bounded only model minus transistors from above.
+     - medium
+     - The row bounds the signed difference at -3 and +3 dB, and a
+       characterisation that misses a crossing fails.
+     - model_agreement, not built yet.
+   * - R9
+     - d_cosim's default 1 ns output delay moved a path's code inside its own
+       slot at N=2.
+     - medium
+     - Output delay set to 0.3 ns.
+     - func bench, which counts any code edge inside a path's own slot.
+   * - R10
+     - A tone exactly on the channel centre let an ideal four-bit DAC pass the
+       SNDR row.
+     - high
+     - SNDR counts the DAC's own in-channel error plus six-bit quantisation
+       noise taken as white.
+     - sndr row and its model tests, not built yet.
+   * - R11
+     - The delay from load[k] to the code pins is not constrained. At N=2 on
+       the slow corner a slow register and an unbudgeted clock tree can move a
+       path's code into its own slot while every register-to-register slack
+       stays positive, and d_cosim's fixed 0.3 ns delay hides it from func.
+     - high
+     - The flow must constrain load[k] to code with propagated clocks, in each
+       mode, to N-1 slots less the driver and path settling, and the d_cosim
+       delay at each corner must come from the routed result.
+     - Not built yet (the flow). Listed in signoff/pending.
+   * - R12
+     - The settling pattern 63, 0, 63, 0 at N=4 gives every path a constant
+       code, so no switch ever moves and a path that is 0.8 LSB unsettled
+       still passes.
+     - high
+     - The settle pattern is 63, 0, 63, 0, 0, 63, 0, 63, so each path's code
+       inverts every frame, and the error is taken against the same path's
+       static level for that code.
+     - settle bench, and tests/test_settle.py.
+   * - R13
+     - No bench checked full-scale current or output polarity, because every
+       figure fitted a gain that may be small or negative.
+     - high
+     - func prints the full-scale current from the signed best-fit slope in
+       the known loads, and the fullscale row holds it to 4 mA within 5 % at
+       every corner.
+     - fullscale row on the func bench, and tests/test_func.py.

@@ -1,0 +1,116 @@
+"""Slots of a whole-circuit transient"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+REQUIRED = ("time", "out", "gp0", "gp1", "gp2", "gp3", "frame", "rst", "vsup")
+
+
+@dataclass
+class Slot:
+    path: int
+    start: float
+    end: float
+    level: float = float("nan")
+    sample: int = -1          # index into the pattern, -1 before the pipeline fills
+    fault: str = ""
+
+
+def read_record(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    with path.open() as handle:
+        names = handle.readline().split()
+    missing = [n for n in REQUIRED if n not in names]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)}")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 10:
+        raise ValueError(f"{path}: {data.shape} does not match its {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite value")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: time is not increasing")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def crossings(time, signal, threshold, rising=True):
+    above = signal > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    t0, t1 = time[index], time[index + 1]
+    s0, s1 = signal[index], signal[index + 1]
+    return t0 + (threshold - s0) * (t1 - t0) / (s1 - s0)
+
+
+def find_slots(record, period, paths, end_margin=0.05):
+    """Pass windows of every path after reset, with the output just before each ends."""
+    time = record["time"]
+    half = 0.5 * np.median(record["vsup"])
+    release = crossings(time, record["rst"], half, rising=True)
+    if len(release) != 1:
+        raise ValueError(f"reset is released {len(release)} times")
+    slots = []
+    for path in range(4):
+        gate = record[f"gp{path}"]
+        ons = crossings(time, gate, half, rising=True)
+        offs = crossings(time, gate, half, rising=False)
+        if path >= paths:
+            if len(ons):
+                slots.append(Slot(path, ons[0], ons[0], fault="unused path passes"))
+            continue
+        for on in ons[ons > release[0]]:
+            later = offs[offs > on]
+            if not len(later):
+                break
+            slot = Slot(path, on, later[0])
+            width = slot.end - slot.start
+            if abs(width - period) > 0.25 * period:
+                slot.fault = f"pass window {width * 1e12:.0f} ps"
+            slot.level = float(np.interp(slot.end - end_margin * period, time, record["out"]))
+            slots.append(slot)
+    slots.sort(key=lambda s: s.start)
+
+    # one path at a time
+    for slot in slots:
+        middle = 0.5 * (slot.start + slot.end)
+        high = [p for p in range(4) if np.interp(middle, time, record[f"gp{p}"]) > half]
+        if high != [slot.path] and not slot.fault:
+            slot.fault = f"paths {high} pass together"
+    return slots, release[0]
+
+
+def assign_samples(slots, record, period, paths, release):
+    """Pattern index of each slot from the frame edge that wrote it.
+
+    The sample N*j+k written on frame edge j plays in the slot of path k that
+    starts N+k+1/2 slots after that edge."""
+    half = 0.5 * np.median(record["vsup"])
+    edges = crossings(record["time"], record["frame"], half, rising=True)
+    edges = edges[edges > release]
+    if not len(edges):
+        raise ValueError("no frame edge after reset")
+    for slot in slots:
+        if slot.fault:
+            continue
+        target = slot.start - (paths + slot.path + 0.5) * period
+        if target < edges[0] - 0.5 * period:
+            continue
+        nearest = int(np.argmin(np.abs(edges - target)))
+        if abs(edges[nearest] - target) > 0.5 * period:
+            slot.fault = "no frame edge where its sample was written"
+            continue
+        slot.sample = paths * nearest + slot.path
+    return edges
+
+
+def code_edges(record, path):
+    half = 0.5 * np.median(record["vsup"])
+    names = [f"c{path}{bit}" for bit in range(10)]
+    missing = [n for n in names if n not in record]
+    if missing:
+        raise ValueError(f"no column {', '.join(missing)}")
+    edges = [crossings(record["time"], record[n], half, rising=r) for n in names for r in (True, False)]
+    return np.sort(np.concatenate(edges))

@@ -1,0 +1,136 @@
+"""Transistor tone at 850 MHz"""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import patterns, plan, slots, spectrum
+
+ROOT = Path(__file__).resolve().parent.parent
+POINTS = 16
+SLOTS = 188
+CENTRE_BIN = 85
+LEAD_SLOTS = 20
+RESET_NS = 2.0
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set numdgt=10
+osdi {kit}/libs.tech/ngspice/osdi/psp103.osdi
+osdi {kit}/libs.tech/ngspice/osdi/psp103_nqs.osdi
+osdi {kit}/libs.tech/ngspice/osdi/r3_cmc.osdi
+osdi {kit}/libs.tech/ngspice/osdi/mosvar.osdi
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+RECORD = " ".join(["out", "gp0", "gp1", "gp2", "gp3", "frame", "rst", "vsup", "idd"])
+
+
+def deck(header, netlist, fs_mhz, stop_ns):
+    stimulus = (ROOT / "benches/include/stimulus.spice").read_text().replace("$ROOT", str(ROOT))
+    gates = " ".join(f"v(xdac.xslice{k}.gp)" for k in range(4))
+    lets = "\n".join(f"let gp{k} = v(xdac.xslice{k}.gp)" for k in range(4))
+    return f"""* elk_loom tone, N=4, {SLOTS} slots with the tone on bin {CENTRE_BIN}
+.include {header}
+.include {netlist}
+Xdac clk nsel1 nsel0 hold hsel1 hsel0 iref
++ c00 c01 c02 c03 c04 c05 c06 c07 c08 c09 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19
++ c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31 c32 c33 c34 c35 c36 c37 c38 c39
++ frame load0 load1 load2 load3 outp outn vdd 0 elk_dac
+.include {ROOT}/circuits/elk_slice.spice
+.include {ROOT}/circuits/elk_dac.spice
+{stimulus}
+.options method=gear reltol=1e-4
+.ic v(xdac.xring.q0)={{vdd}} v(xdac.xring.q1)=0 v(xdac.xring.q2)={{vdd}} v(xdac.xring.q3)=0
+.param fs={fs_mhz}e6 nsel1v=1 nsel0v=0 pat1v=1 pat0v=0 trst={RESET_NS}n
+.save v(outp) v(outn) v(frame) v(rst_n) v(vdd) i(vdd) {gates}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 4p {stop_ns:.3f}n
+let out = v(outp) - v(outn)
+{lets}
+let rst = v(rst_n)
+let vsup = v(vdd)
+let idd = -i(vdd)
+wrdata tone.dat {RECORD}
+.endc
+.end
+"""
+
+
+def run_ngspice(folder, text):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    (folder / ".spiceinit").write_text(SPICEINIT.format(kit=kit, root=ROOT))
+    (folder / "tone.sp").write_text(text)
+    print(f"running ngspice in {folder}", flush=True)
+    with (folder / "tone.log").open("w") as log:
+        done = subprocess.run(["ngspice", "-b", "tone.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    log_text = (folder / "tone.log").read_text()
+    if done.returncode != 0 or "Error" in log_text or "too small" in log_text:
+        print(log_text[-3000:])
+        raise RuntimeError(f"ngspice failed, see {folder / 'tone.log'}")
+
+
+def record_window(record, fs_mhz, paths, sequence):
+    """The output at POINTS a slot over SLOTS slots, and the codes they play."""
+    period = 1e-6 / fs_mhz
+    found, release = slots.find_slots(record, period, paths)
+    slots.assign_samples(found, record, period, paths, release)
+    faults = [s for s in found if s.fault]
+    if faults:
+        raise ValueError(f"{len(faults)} faulty slots, first: path {faults[0].path}, {faults[0].fault}")
+    playing = [s for s in found if s.sample >= 0 and s.path == 0]
+    if not playing:
+        raise ValueError("no slot plays the pattern")
+    first = playing[0]
+    start, stop = first.start, first.start + SLOTS * period
+    if stop > record["time"][-1]:
+        raise ValueError(f"record ends {(stop - record['time'][-1]) * 1e9:.2f} ns too early")
+    times = start + (np.arange(SLOTS * POINTS) + 0.5) * period / POINTS
+    output = np.interp(times, record["time"], record["out"])
+    codes = [sequence[(first.sample + i) % len(sequence)] for i in range(SLOTS)]
+    inside = (record["time"] >= start) & (record["time"] <= stop)
+    t, i = record["time"][inside], record["idd"][inside]
+    idd = np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0])
+    return output, codes, idd
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--centre", type=float, default=float(os.environ.get("CH", 850)))
+    args = parser.parse_args(argv)
+    paths, fs_mhz = plan.mode_for(args.centre)
+    if abs(args.centre - CENTRE_BIN * fs_mhz / SLOTS) > 1e-6:
+        raise SystemExit(f"the logic's tone pattern is {CENTRE_BIN * fs_mhz / SLOTS:g} MHz, not {args.centre:g}")
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/tone"))
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    period_ns = 1e3 / fs_mhz
+    stop_ns = RESET_NS + (SLOTS + LEAD_SLOTS) * period_ns
+    run_ngspice(folder, deck(header, netlist, fs_mhz, stop_ns))
+
+    print("reading the record")
+    record = slots.read_record(folder / "tone.dat")
+    output, codes, idd = record_window(record, fs_mhz, paths, patterns.sequence("tone"))
+    np.savetxt(folder / "tone_window.dat", np.column_stack([output]), header="out")
+    result = spectrum.analyse(output, codes, fs_mhz, paths, CENTRE_BIN, POINTS)
+    spectrum.print_spurs(result)
+    print(f"gain_mv_per_code = {result['gain'] * 1e3:.4f}")
+    print(f"interleave_dbc = {result['interleave_dbc']:.2f}")
+    print(f"interleave_clearance_mhz = {result['interleave_clearance_mhz']:.2f}")
+    print(f"harmonic_dbc = {result['harmonic_dbc']:.2f}")
+    print(f"ideal_harmonic_dbc = {result['ideal_harmonic_dbc']:.2f}")
+    print(f"idd_ma = {idd * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

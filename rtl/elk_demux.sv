@@ -1,0 +1,72 @@
+// elk_demux
+
+module elk_demux (
+  input  logic            rst_n,
+  input  logic [1:0]      nsel,
+  input  logic            frame,
+  input  logic [3:0]      load,
+  input  logic [3:0][5:0] samples,
+  output logic [39:0]     code
+);
+
+  // Thermometer and binary cells of one path
+  function automatic logic [9:0] decode(input logic [5:0] sample);
+    logic [9:0] cells;
+    cells[2:0] = sample[2:0];
+    for (int j = 0; j < 7; j++)
+      cells[3 + j] = sample[5:3] > 3'(j);
+    return cells;
+  endfunction
+
+  // Paths in use and the last of them
+  logic [3:0] active;
+  logic [3:1] last;
+
+  always_comb
+    case (nsel)
+      2'b00:   begin active = 4'b0011; last = 3'b001; end
+      2'b01:   begin active = 4'b0111; last = 3'b010; end
+      default: begin active = 4'b1111; last = 3'b100; end
+    endcase
+
+  // Rank, written on frame
+  logic [3:0][9:0] rank;
+
+  always_ff @(posedge frame or negedge rst_n)
+    if (!rst_n)
+      rank <= '0;
+    else
+      for (int k = 0; k < 4; k++)
+        rank[k] <= active[k] ? decode(samples[k]) : 10'd0;
+
+  // Path 0 and the shadow of path N-1
+  // frame rewrites the rank half a slot before load[N-1], so the last path
+  // takes its entry from a copy made on load[0].
+  logic [9:0] path0_code;
+  logic [9:0] shadow;
+
+  always_ff @(posedge load[0] or negedge rst_n)
+    if (!rst_n) begin
+      path0_code <= '0;
+      shadow     <= '0;
+    end else begin
+      path0_code <= rank[0];
+      shadow     <= last[1] ? rank[1] : last[2] ? rank[2] : rank[3];
+    end
+
+  assign code[9:0] = path0_code;
+
+  // Paths 1 to 3
+  for (genvar k = 1; k < 4; k++) begin : path
+    logic [9:0] held;
+
+    always_ff @(posedge load[k] or negedge rst_n)
+      if (!rst_n)
+        held <= '0;
+      else
+        held <= last[k] ? shadow : rank[k];
+
+    assign code[10*k +: 10] = held;
+  end
+
+endmodule

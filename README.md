@@ -1,0 +1,77 @@
+# elk-loom
+
+elk-loom is the transmit DAC of a software-defined radio chip on IHP SG13G2. It is a six-bit
+current-steering DAC whose four identical paths run at fs/N, and an nMOS analog multiplexer
+hands the output to one path for each slot of 1/fs. It places one 6 MHz UHF television channel
+(centres 474 to 850 MHz on an 8 MHz raster) on a 100-ohm differential line. The path number N
+(2, 3 or 4) and the clock are chosen for each channel so that no interleaving tone falls inside
+it, which is the point of the design: the interleaving errors stay untrimmed and are moved out
+of the channel instead of being calibrated away.
+
+```
+ samples --> elk_demux (SystemVerilog) --code[4][10]--> elk_swdrv x10 per path --+
+       ^ frame, load[3:0]                                                         v
+ clk --> elk_ring (TSPC one-hot ring, length from nsel) --phase--> elk_muxdrv --> elk_path x4 --> outp/outn
+ nsel -----^        hold, hsel[1:0] -------------------------------^              ^            |
+ iref --> elk_bias (replica stack) ------------------ vbn ------------------------+   elk_load (2 x rppd 50 ohm)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Frequency plan
+
+| N | fs (MS/s) | slot (ps) | channel centres (MHz) |
+|---|---|---|---|
+| 2 | 1220 | 819.7 | 474 to 530 |
+| 3 | 1580 | 632.9 | 538 to 706 |
+| 4 | 1880 | 531.9 | 714 to 850 |
+
+A centre fc is clean for N paths when it lies in ((N-1)/(2N)·fs + 3 MHz, (fs - 156 MHz)/2).
+Offset tones fall at k·fs/N and gain and timing tones at ±fc + k·fs/N. `make plan` prints the
+mode, the tones and the image of every channel centre.
+
+## Ports of elk_dac
+
+| port | direction | use |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| clk | input | fs, through 50 ohm with 30 ps edges in the testbenches |
+| nsel1, nsel0 | input | N = 2 (00), 3 (01) or 4 (10, 11) |
+| hold, hsel1, hsel0 | input | static test mode: with hold high, path hsel passes and the others dump |
+| iref | input | 127 uA reference current |
+| c00 to c39 | input | code of path k on c{k}0 to c{k}9: the 1, 2 and 4 unit cells, then seven thermometer cells of 8 units; a 1 steers the cell to outn |
+| frame, load0 to load3 | output | clocks for elk_demux |
+| outp, outn | output | V(outp) - V(outn) rises with the code; 50 ohm rppd per side to vdd inside |
+
+## Using it
+
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with OSDI, Verilator, Python 3 and
+the `signoff` command. `signoff` is the project's sign-off tool: it simulates every bench at the
+corners of the specification and judges each figure. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, which CI prints.
+
+Run the whole sign-off (this builds the logic library first):
+
+    pip install -r requirements.txt && make signoff
+
+Run the tests of the measurement scripts, the frequency plan and the patterns:
+
+    make test
+
+Other targets: `make plan`, `make tone CH=850` (the transistor tone at the typical corner, every
+spur labelled as harmonic, offset or gain/timing), and `make sim BENCH=func` for one bench at
+one corner while designing.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| circuits | one SPICE subcircuit a block; elk_slice and elk_dac are wiring only |
+| rtl | elk_demux |
+| benches | ngspice testbenches of the sign-off, and block benches under blocks |
+| elk_loom | frequency plan, patterns and measurement scripts |
+| signoff | the sign-off configuration, the locked limits and the open items |
+| doc | design review and design notes |
