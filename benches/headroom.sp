@@ -36,6 +36,7 @@ Bbit8 b8 0 v = {vdd} * u(floor((v(code)+0.25)/8) - 5.5)
 Bbit9 b9 0 v = {vdd} * u(floor((v(code)+0.25)/8) - 6.5)
 
 * operating points of the held path
+.save v(outp) v(outn)
 .save v(xdac.xslice0.xpath.np) v(xdac.xslice0.xpath.nn) v(xdac.xslice0.xpath.drain0) v(xdac.xslice0.xpath.drain1) v(xdac.xslice0.xpath.drain2) v(xdac.xslice0.xpath.drain3) v(xdac.xslice0.xpath.drain4) v(xdac.xslice0.xpath.drain5) v(xdac.xslice0.xpath.drain6) v(xdac.xslice0.xpath.drain7) v(xdac.xslice0.xpath.drain8) v(xdac.xslice0.xpath.drain9)
 .save @n.xdac.xslice0.xpath.xpassp.nsg13_lv_nmos[vdss] @n.xdac.xslice0.xpath.xpassn.nsg13_lv_nmos[vdss]
 .save @n.xdac.xslice0.xpath.xs0.nsg13_lv_nmos[vdss] @n.xdac.xslice0.xpath.xs1.nsg13_lv_nmos[vdss] @n.xdac.xslice0.xpath.xs2.nsg13_lv_nmos[vdss] @n.xdac.xslice0.xpath.xs3.nsg13_lv_nmos[vdss] @n.xdac.xslice0.xpath.xs4.nsg13_lv_nmos[vdss] @n.xdac.xslice0.xpath.xs5.nsg13_lv_nmos[vdss] @n.xdac.xslice0.xpath.xs6.nsg13_lv_nmos[vdss] @n.xdac.xslice0.xpath.xs7.nsg13_lv_nmos[vdss] @n.xdac.xslice0.xpath.xs8.nsg13_lv_nmos[vdss] @n.xdac.xslice0.xpath.xs9.nsg13_lv_nmos[vdss]

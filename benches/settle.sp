@@ -18,7 +18,7 @@ set wr_singlescale
 set wr_vecnames
 
 * full rate
-tran 4p 26n
+tran 10p 26n
 let out = v(outp) - v(outn)
 let gp0 = v(xdac.xslice0.gp)
 let gp1 = v(xdac.xslice1.gp)

@@ -46,7 +46,11 @@ def crossings(time, signal, threshold, rising=True):
 
 
 def find_slots(record, period, paths, end_margin=0.05):
-    """Pass windows of every path after reset, with the output just before each ends."""
+    """Pass windows of every path after reset, with the output just before each slot ends.
+
+    A slot ends one period after its own pass-on edge. The pass gate itself
+    stays high a little longer, because the next path turns on before this
+    one turns off."""
     time = record["time"]
     half = 0.5 * np.median(record["vsup"])
     release = crossings(time, record["rst"], half, rising=True)
@@ -69,7 +73,7 @@ def find_slots(record, period, paths, end_margin=0.05):
             width = slot.end - slot.start
             if abs(width - period) > 0.25 * period:
                 slot.fault = f"pass window {width * 1e12:.0f} ps"
-            slot.level = float(np.interp(slot.end - end_margin * period, time, record["out"]))
+            slot.level = float(np.interp(slot.start + (1 - end_margin) * period, time, record["out"]))
             slots.append(slot)
     slots.sort(key=lambda s: s.start)
 

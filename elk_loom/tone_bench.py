@@ -44,7 +44,7 @@ Xdac clk nsel1 nsel0 hold hsel1 hsel0 iref
 .include {ROOT}/circuits/elk_slice.spice
 .include {ROOT}/circuits/elk_dac.spice
 {stimulus}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 xtrtol=7
 .ic v(xdac.xring.q0)={{vdd}} v(xdac.xring.q1)=0 v(xdac.xring.q2)={{vdd}} v(xdac.xring.q3)=0
 .param fs={fs_mhz}e6 nsel1v=1 nsel0v=0 pat1v=1 pat0v=0 trst={RESET_NS}n
 .save v(outp) v(outn) v(frame) v(rst_n) v(vdd) i(vdd) {gates}
@@ -52,7 +52,7 @@ Xdac clk nsel1 nsel0 hold hsel1 hsel0 iref
 .control
 set wr_singlescale
 set wr_vecnames
-tran 4p {stop_ns:.3f}n
+tran 10p {stop_ns:.3f}n
 let out = v(outp) - v(outn)
 {lets}
 let rst = v(rst_n)
