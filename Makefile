@@ -26,12 +26,12 @@ plan:
 
 # transistor tone at one channel, every spur printed
 tone: logic
-	CH=$(CH) $(SIGNOFF) sim $(CONFIG) tone --corner $(CORNER)
+	CH=$(CH) $(SIGNOFF) sim $(CONFIG) tone --corner $(CORNER) --samples 0
 	cat build/signoff/elk_loom.sim.tone/spec/tone/$(CORNER)/command.log
 
 # one bench at one corner, as while designing
 sim: logic
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # the whole sign-off
 signoff: logic

@@ -6,9 +6,15 @@ Xdac clk nsel1 nsel0 hold hsel1 hsel0 iref
 .include circuits/elk_slice.spice
 .include circuits/elk_dac.spice
 
+* DC convergence
+* With the clock stopped the ring's dynamic nodes float, and each sweep point
+* then takes hundreds of Newton iterations. 10 Gohm to ground on every node
+* gives them a DC path and adds at most 0.13 nA, far below an LSB.
+.option rshunt=1e10
+
 * supplies and static pins
 Vdd vdd 0 {vdd}
-Vclk clk 0 0
+Vclk clk 0 {vdd}
 Vnsel1 nsel1 0 {vdd}
 Vnsel0 nsel0 0 0
 Vhold hold 0 {vdd}

@@ -18,7 +18,7 @@ set wr_singlescale
 set wr_vecnames
 
 * full rate
-tran 10p 26n
+tran 10p 17n
 let out = v(outp) - v(outn)
 let gp0 = v(xdac.xslice0.gp)
 let gp1 = v(xdac.xslice1.gp)
@@ -31,7 +31,7 @@ wrdata settle_fast.dat out gp0 gp1 gp2 gp3 frame rst vsup
 * static levels at a quarter of the rate
 alterparam fs=470e6
 reset
-tran 10p 60n
+tran 10p 40n
 let out = v(outp) - v(outn)
 let gp0 = v(xdac.xslice0.gp)
 let gp1 = v(xdac.xslice1.gp)

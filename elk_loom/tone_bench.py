@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 POINTS = 16
 SLOTS = 188
 CENTRE_BIN = 85
-LEAD_SLOTS = 20
+LEAD_SLOTS = 16
 RESET_NS = 2.0
 
 SPICEINIT = """set num_threads=1

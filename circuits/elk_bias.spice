@@ -1,0 +1,15 @@
+* elk_bias
+
+.subckt elk_bias iref vbn vdd vss
+
+* replica stack
+XMUX iref vdd top vss sg13_lv_nmos w=4.44u l=0.13u ng=1 m=1 $ pass device scaled by 2/63
+XSWITCH top vdd bottom vss sg13_lv_nmos w=6u l=0.13u ng=1 m=2 $ switch of a two-unit cell
+XSOURCE bottom vbn vss vss sg13_lv_nmos w=17.5u l=1u ng=2 m=2 $ two units, 17.5/16 wide to offset their lower VDS against the path
+
+* gate line
+* The stack top and the gate line are one net at DC. A wide rppd joins them, because a 0.5 um one stalled DC sweeps with mismatch.
+XLINK iref vbn vss rppd w=1u l=1u b=0 $ 330 ohm, carries no DC current
+XDECOUPLE vbn vss cap_cmim w=60u l=60u $ 5.4 pF, keeps the kick of a full-scale step under 0.5 LSB on a passing path
+
+.ends elk_bias
