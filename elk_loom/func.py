@@ -15,9 +15,7 @@ MIN_SLOTS = 24
 
 
 def judge_mode(record, paths, fs_mhz, sequence):
-    period = 1e-6 / fs_mhz
-    found, release = slots.find_slots(record, period, paths)
-    slots.assign_samples(found, record, period, paths, release)
+    found = slots.played_slots(record, fs_mhz, paths)
 
     # code edges of a path inside its own slot
     for path in range(paths):

@@ -16,12 +16,8 @@ FULL_SCALE = 63
 
 
 def slot_levels(record, paths, fs_mhz, sequence):
-    period = 1e-6 / fs_mhz
-    found, release = slots.find_slots(record, period, paths)
-    slots.assign_samples(found, record, period, paths, release)
-    faults = [s for s in found if s.fault]
-    if faults:
-        raise ValueError(f"{len(faults)} slots out of order, first: path {faults[0].path}, {faults[0].fault}")
+    found = slots.played_slots(record, fs_mhz, paths)
+    slots.require_clean(found)
     return [(s.path, sequence[s.sample % len(sequence)], s.level) for s in found if s.sample >= 0]
 
 

@@ -110,6 +110,21 @@ def assign_samples(slots, record, period, paths, release):
     return edges
 
 
+def played_slots(record, fs_mhz, paths):
+    """Slots after reset, each with the pattern index it plays."""
+    period = 1e-6 / fs_mhz
+    found, release = find_slots(record, period, paths)
+    assign_samples(found, record, period, paths, release)
+    return found
+
+
+def require_clean(found):
+    faults = [s for s in found if s.fault]
+    if faults:
+        first = faults[0]
+        raise ValueError(f"{len(faults)} faulty slots, first: path {first.path}, {first.fault}")
+
+
 def code_edges(record, path):
     half = 0.5 * np.median(record["vsup"])
     names = [f"c{path}{bit}" for bit in range(10)]

@@ -81,11 +81,8 @@ def run_ngspice(folder, text):
 def record_window(record, fs_mhz, paths, sequence):
     """The output at POINTS a slot over SLOTS slots, and the codes they play."""
     period = 1e-6 / fs_mhz
-    found, release = slots.find_slots(record, period, paths)
-    slots.assign_samples(found, record, period, paths, release)
-    faults = [s for s in found if s.fault]
-    if faults:
-        raise ValueError(f"{len(faults)} faulty slots, first: path {faults[0].path}, {faults[0].fault}")
+    found = slots.played_slots(record, fs_mhz, paths)
+    slots.require_clean(found)
     playing = [s for s in found if s.sample >= 0 and s.path == 0]
     if not playing:
         raise ValueError("no slot plays the pattern")
