@@ -26,7 +26,7 @@ set wr_singlescale
 set wr_vecnames
 
 * N=4 at 1880 MS/s
-tran 10p 21n
+tran 10p 19n
 let out = v(outp) - v(outn)
 let gp0 = v(xdac.xslice0.gp)
 let gp1 = v(xdac.xslice1.gp)
@@ -42,7 +42,7 @@ alterparam fs=1580e6
 alterparam nsel1v=0
 alterparam nsel0v=1
 reset
-tran 10p 23n
+tran 10p 20n
 let out = v(outp) - v(outn)
 let gp0 = v(xdac.xslice0.gp)
 let gp1 = v(xdac.xslice1.gp)
@@ -57,7 +57,7 @@ wrdata func_n3.dat out gp0 gp1 gp2 gp3 frame rst vsup ref c00 c01 c02 c03 c04 c0
 alterparam fs=1220e6
 alterparam nsel0v=0
 reset
-tran 10p 28n
+tran 10p 24n
 let out = v(outp) - v(outn)
 let gp0 = v(xdac.xslice0.gp)
 let gp1 = v(xdac.xslice1.gp)

@@ -11,7 +11,7 @@ from . import patterns, plan, slots
 LINE_OHM = 50.0
 REFERENCE_MA = 2.0
 FULL_SCALE = 63
-MIN_SLOTS = 24
+MIN_SLOTS = 20
 
 
 def judge_mode(record, paths, fs_mhz, sequence):

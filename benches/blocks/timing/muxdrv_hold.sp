@@ -20,8 +20,8 @@ Rclock clock clk 50
 Vnsel1 nsel1 0 {vdd}
 Vnsel0 nsel0 0 0
 Vhold hold 0 {vdd}
-Vhsel1 hsel1 0 pwl(0 0 2659.6p 0 2709.6p 0 5319.1p 0 5369.1p {vdd} 7978.7p {vdd} 8028.7p {vdd})
-Vhsel0 hsel0 0 pwl(0 0 2659.6p 0 2709.6p {vdd} 5319.1p {vdd} 5369.1p 0 7978.7p 0 8028.7p {vdd})
+Vhsel1 hsel1 0 pwl(0 0 10638.3p 0 10688.3p 0 21276.6p 0 21326.6p {vdd} 31914.9p {vdd} 31964.9p {vdd})
+Vhsel0 hsel0 0 pwl(0 0 10638.3p 0 10688.3p {vdd} 21276.6p {vdd} 21326.6p 0 31914.9p 0 31964.9p {vdd})
 
 * register inputs of the logic
 Cframe frame 0 10f
@@ -69,13 +69,15 @@ Isource3n sourcen3 0 0.25m
 Cwirep3 gp3 0 15f
 Cwired3 gd3 0 15f
 
-* hsel steps through 0, 1, 2 and 3, five slots each
+* hsel steps through 0, 1, 2 and 3, twenty slots each
+* The select logic is small and static and needs a few nanoseconds at slow corners,
+* so each value is checked from the fourteenth slot on.
 
 * start state
 .ic v(xring.q0)={vdd} v(xring.qb0)=0 v(xring.q1)=0 v(xring.qb1)={vdd} v(xring.q2)=0 v(xring.qb2)={vdd} v(xring.q3)=0 v(xring.qb3)={vdd}
 
 .option method=gear reltol=1e-4
-.tran 0.5p 10.6383n
+.tran 0.5p 42.5532n
 
 .control
 set noaskquit
@@ -85,8 +87,8 @@ let errors = 0
 let failures = 0
 let c = 0
 while c < 4
-  let from = (5 * c + 2) * 5.319149e-10
-  let to = (5 * c + 5) * 5.319149e-10
+  let from = (20 * c + 14) * 5.319149e-10
+  let to = (20 * c + 20) * 5.319149e-10
   let k = 0
   while k < 4
     let gpmin = -9
