@@ -8,7 +8,8 @@ Xdac clk nsel1 nsel0 hold hsel1 hsel0 iref
 .include benches/include/stimulus.spice
 
 * the ring starts with two tokens
-.ic v(xdac.xring.q0)={vdd} v(xdac.xring.q1)=0 v(xdac.xring.q2)={vdd} v(xdac.xring.q3)=0
+.ic v(xdac.xring.q0)={vdd} v(xdac.xring.qb0)=0 v(xdac.xring.q1)=0 v(xdac.xring.qb1)={vdd}
++ v(xdac.xring.q2)={vdd} v(xdac.xring.qb2)=0 v(xdac.xring.q3)=0 v(xdac.xring.qb3)={vdd}
 
 .param fs=1880e6 nsel1v=1 nsel0v=0 pat1v=0 pat0v=1 trst=2n
 .save v(outp) v(outn) v(frame) v(rst_n) v(vdd) v(xdac.xslice0.gp) v(xdac.xslice1.gp) v(xdac.xslice2.gp) v(xdac.xslice3.gp)
