@@ -7,6 +7,11 @@ Xdac clk nsel1 nsel0 hold hsel1 hsel0 iref
 .include circuits/elk_dac.spice
 .include benches/include/stimulus.spice
 
+* DC path for the ring's dynamic nodes
+* Without it the operating point of the two-token start fails at slow_cold.
+* 10 Gohm to ground on every node adds at most 0.13 nA.
+.option rshunt=1e10
+
 * the ring starts with two tokens
 .ic v(xdac.xring.q0)={vdd} v(xdac.xring.qb0)=0 v(xdac.xring.q1)=0 v(xdac.xring.qb1)={vdd}
 + v(xdac.xring.q2)={vdd} v(xdac.xring.qb2)=0 v(xdac.xring.q3)=0 v(xdac.xring.qb3)={vdd}
