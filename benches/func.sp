@@ -22,7 +22,7 @@ Irefn refn 0 2m
 .ic v(xdac.xring.q0)={vdd} v(xdac.xring.qb0)=0 v(xdac.xring.q1)=0 v(xdac.xring.qb1)={vdd}
 + v(xdac.xring.q2)={vdd} v(xdac.xring.qb2)=0 v(xdac.xring.q3)=0 v(xdac.xring.qb3)={vdd}
 
-.param fs=1880e6 nsel1v=1 nsel0v=0 pat1v=0 pat0v=0 trst=2n
+.param fs=1880e6 nsel1v=1 nsel0v=0 pat1v=0 pat0v=0 trst=4n
 .save v(outp) v(outn) v(frame) v(rst_n) v(vdd) v(xdac.xslice0.gp) v(xdac.xslice1.gp) v(xdac.xslice2.gp) v(xdac.xslice3.gp)
 .save v(c00) v(c01) v(c02) v(c03) v(c04) v(c05) v(c06) v(c07) v(c08) v(c09) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15) v(c16) v(c17) v(c18) v(c19) v(c20) v(c21) v(c22) v(c23) v(c24) v(c25) v(c26) v(c27) v(c28) v(c29) v(c30) v(c31) v(c32) v(c33) v(c34) v(c35) v(c36) v(c37) v(c38) v(c39)
 .save v(refp) v(vref)
@@ -32,7 +32,7 @@ set wr_singlescale
 set wr_vecnames
 
 * N=4 at 1880 MS/s
-tran 10p 19n
+tran 10p 21n
 let out = v(outp) - v(outn)
 let gp0 = v(xdac.xslice0.gp)
 let gp1 = v(xdac.xslice1.gp)
@@ -48,7 +48,7 @@ alterparam fs=1580e6
 alterparam nsel1v=0
 alterparam nsel0v=1
 reset
-tran 10p 20n
+tran 10p 22n
 let out = v(outp) - v(outn)
 let gp0 = v(xdac.xslice0.gp)
 let gp1 = v(xdac.xslice1.gp)
@@ -63,7 +63,7 @@ wrdata func_n3.dat out gp0 gp1 gp2 gp3 frame rst vsup ref c00 c01 c02 c03 c04 c0
 alterparam fs=1220e6
 alterparam nsel0v=0
 reset
-tran 10p 24n
+tran 10p 26n
 let out = v(outp) - v(outn)
 let gp0 = v(xdac.xslice0.gp)
 let gp1 = v(xdac.xslice1.gp)

@@ -16,7 +16,7 @@ Xdac clk nsel1 nsel0 hold hsel1 hsel0 iref
 .ic v(xdac.xring.q0)={vdd} v(xdac.xring.qb0)=0 v(xdac.xring.q1)=0 v(xdac.xring.qb1)={vdd}
 + v(xdac.xring.q2)={vdd} v(xdac.xring.qb2)=0 v(xdac.xring.q3)=0 v(xdac.xring.qb3)={vdd}
 
-.param fs=1880e6 nsel1v=1 nsel0v=0 pat1v=0 pat0v=1 trst=2n
+.param fs=1880e6 nsel1v=1 nsel0v=0 pat1v=0 pat0v=1 trst=4n
 .save v(outp) v(outn) v(frame) v(rst_n) v(vdd) v(xdac.xslice0.gp) v(xdac.xslice1.gp) v(xdac.xslice2.gp) v(xdac.xslice3.gp)
 
 .control
@@ -24,7 +24,7 @@ set wr_singlescale
 set wr_vecnames
 
 * full rate
-tran 10p 17n
+tran 10p 19n
 let out = v(outp) - v(outn)
 let gp0 = v(xdac.xslice0.gp)
 let gp1 = v(xdac.xslice1.gp)
@@ -37,7 +37,7 @@ wrdata settle_fast.dat out gp0 gp1 gp2 gp3 frame rst vsup
 * static levels at a quarter of the rate
 alterparam fs=470e6
 reset
-tran 10p 40n
+tran 10p 42n
 let out = v(outp) - v(outn)
 let gp0 = v(xdac.xslice0.gp)
 let gp1 = v(xdac.xslice1.gp)

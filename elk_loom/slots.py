@@ -48,9 +48,10 @@ def crossings(time, signal, threshold, rising=True):
 def find_slots(record, period, paths, end_margin=0.05):
     """Pass windows of every path after reset, with the output just before each slot ends.
 
-    A slot ends one period after its own pass-on edge. The pass gate itself
-    stays high a little longer, because the next path turns on before this
-    one turns off."""
+    A slot ends one period after its own pass-on edge, and its level is read
+    end_margin of a period before that. The pass gate itself may stay high
+    into the next slot, because the next path turns on before this one turns
+    off, but at the reading only this path may pass."""
     time = record["time"]
     half = 0.5 * np.median(record["vsup"])
     release = crossings(time, record["rst"], half, rising=True)
@@ -70,19 +71,18 @@ def find_slots(record, period, paths, end_margin=0.05):
             if not len(later):
                 break
             slot = Slot(path, on, later[0])
-            width = slot.end - slot.start
-            if abs(width - period) > 0.25 * period:
-                slot.fault = f"pass window {width * 1e12:.0f} ps"
+            if slot.end - slot.start > 2 * period:
+                slot.fault = f"pass window {(slot.end - slot.start) * 1e12:.0f} ps, over two slots"
             slot.level = float(np.interp(slot.start + (1 - end_margin) * period, time, record["out"]))
             slots.append(slot)
     slots.sort(key=lambda s: s.start)
 
-    # one path at a time
+    # one path at a time, mid-slot and at the reading
     for slot in slots:
-        middle = 0.5 * (slot.start + slot.end)
-        high = [p for p in range(4) if np.interp(middle, time, record[f"gp{p}"]) > half]
-        if high != [slot.path] and not slot.fault:
-            slot.fault = f"paths {high} pass together"
+        for instant in (slot.start + 0.5 * period, slot.start + (1 - end_margin) * period):
+            high = [p for p in range(4) if np.interp(instant, time, record[f"gp{p}"]) > half]
+            if high != [slot.path] and not slot.fault:
+                slot.fault = f"paths {high} pass {(instant - slot.start) * 1e12:.0f} ps into the slot"
     return slots, release[0]
 
 

@@ -15,7 +15,7 @@ POINTS = 16
 SLOTS = 188
 CENTRE_BIN = 85
 LEAD_SLOTS = 16
-RESET_NS = 2.0
+RESET_NS = 4.0
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck

@@ -23,12 +23,13 @@ def pulse(time, start, end, edge=EDGE):
 
 def record(paths, fs_mhz, sequence, frames=16, release_slots=3, full_scale_ma=4.0,
            load_ohm=50.0, tau=5e-12, wrong_sample=None, late_code=None, polarity=1.0,
-           slot_error=None, points=40):
+           slot_error=None, overlap=0.0, points=40):
     """Ring, logic and output as the design intends, with optional faults.
 
     wrong_sample: (path, frame) whose slot plays the next frame's sample.
     late_code: (path, frame, ps) whose code changes that far into its own slot.
-    slot_error: (path, lsb) added to that path's level in every slot."""
+    slot_error: (path, lsb) added to that path's level in every slot.
+    overlap: seconds that each pass window stays open into the next slot."""
     period = 1e-6 / fs_mhz
     slots_total = frames * paths
     time = np.arange(0, (slots_total + 1) * period, period / points)
@@ -53,7 +54,7 @@ def record(paths, fs_mhz, sequence, frames=16, release_slots=3, full_scale_ma=4.
     for s in range(slots_total):
         path, f = s % paths, s // paths
         start = s * period + RING_DELAY
-        gates[path] = np.maximum(gates[path], pulse(time, start, start + period))
+        gates[path] = np.maximum(gates[path], pulse(time, start, start + period + overlap))
         edge = f - 2 - first
         code = sequence[(edge * paths + path) % len(sequence)] if edge >= 0 else 0
         if wrong_sample == (path, f):

@@ -56,6 +56,19 @@ def test_level_error_on_one_path(path, lsb):
     assert 1.0 < result["error_lsb"] < 1.5
 
 
+def test_late_pass_off_is_not_an_error():
+    print("each pass window open 140 ps into the next slot")
+    result = judge(3, overlap=140e-12)
+    assert result["error_lsb"] < 0.05 and not result["faults"]
+
+
+def test_pass_window_over_the_next_reading_is_an_error():
+    print("each pass window open through the next path's reading")
+    period = 1 / 1880e6
+    with pytest.raises(ValueError, match="clean slots"):
+        judge(4, overlap=0.97 * period)
+
+
 def test_latency_is_not_fitted():
     print("record whose every path plays one frame late")
     rec = synthetic.record(4, 1880.0, SEQUENCE)
