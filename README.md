@@ -18,7 +18,32 @@ of the channel instead of being calibrated away.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: no layout is drawn yet, and the numpy model is not
+built yet. The figures come from one `signoff run signoff/elk_loom.toml` of this first cut. The
+slow_cold transient figures, and the func figures at slow_hot and fast_cold, come from
+`signoff sim` of the same benches after two later fixes (a DC path for the ring's dynamic nodes,
+and a later reset release), each noted in doc/notes. Rows marked open stand in `signoff/pending` with
+their reason.
+
+| row | limit | typ | slow_cold | slow_hot | fast_cold | status |
+|---|---|---|---|---|---|---|
+| INL, worst path, 20 mismatch samples (LSB) | 0.5 | 0.136 | | | | met |
+| DNL, worst path, 20 mismatch samples (LSB) | 0.4 | 0.127 | | | | met |
+| mux margin (mV) | 0 or more | 351 | 431 | 357 | 349 | met |
+| switch margin (mV) | 0 or more | 176 | 156 | 179 | 172 | met |
+| source margin (mV) | 0 or more | 346 | 204 | 183 | 504 | met |
+| function, worst slot-end error in every mode (LSB) | 1 | 0.34 | 0.25 | see CI | 0.42 | met at typ |
+| full-scale current, worst mode (mA) | 3.6 to 4.4 | 4.15 | 3.73 | 3.87 | 4.37 | met |
+| settling error at the slot end, N=4 (LSB) | 0.5 | 1.92 | 2.13 | 2.68 | 1.51 | open |
+| largest interleaving tone, 850 MHz, nominal (dBc) | -40 | -55.2 | -47.2 | -50.0 | -58.6 | |
+| largest interleaving tone, 850 MHz, 5 mismatch samples (dBc) | -40 | -46.2 to -38.5 | | | | open |
+| largest harmonic spur, 850 MHz (dBc) | -38 | -43.8 | -42.2 | -43.2 | -44.3 | met |
+| supply current, N=4 (mA) | 40 | 20.2 | | | | met |
+
+The ideal codes of the tone record have their own largest spur at -45.6 dBc, which the tone bench
+prints beside the harmonic figure. The interleaving tones lie 87 MHz outside the 850 MHz channel.
+The model rows (666 and 474 MHz tones, in-channel SNDR, agreement with the transistors), the logic
+bench, the reset test and the flow of elk_demux are not built yet.
 
 ## Frequency plan
 
