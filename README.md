@@ -19,11 +19,10 @@ of the channel instead of being calibrated away.
 ## Results
 
 Every figure below comes from the schematic: no layout is drawn yet, and the numpy model is not
-built yet. The figures come from one `signoff run signoff/elk_loom.toml` of this first cut. The
-slow_cold transient figures, and the func figures at slow_hot and fast_cold, come from
-`signoff sim` of the same benches after two later fixes (a DC path for the ring's dynamic nodes,
-and a later reset release), each noted in doc/notes. Rows marked open stand in `signoff/pending` with
-their reason.
+built yet. All of them come from one run of `.ci/run` in a fresh clone, whose
+`signoff run signoff/elk_loom.toml` ended in SIGNOFF OPEN. Rows marked open stand in
+`signoff/pending` with their reason. The nominal interleaving tones are printed by the tone runs
+that judge the harmonic row, and no row judges them alone.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|
@@ -32,12 +31,12 @@ their reason.
 | mux margin (mV) | 0 or more | 351 | 431 | 357 | 349 | met |
 | switch margin (mV) | 0 or more | 176 | 156 | 179 | 172 | met |
 | source margin (mV) | 0 or more | 346 | 204 | 183 | 504 | met |
-| function, worst slot-end error in every mode (LSB) | 1 | 0.34 | 0.25 | see CI | 0.42 | met at typ |
-| full-scale current, worst mode (mA) | 3.6 to 4.4 | 4.15 | 3.73 | 3.87 | 4.37 | met |
-| settling error at the slot end, N=4 (LSB) | 0.5 | 1.92 | 2.13 | 2.68 | 1.51 | open |
-| largest interleaving tone, 850 MHz, nominal (dBc) | -40 | -55.2 | -47.2 | -50.0 | -58.6 | |
+| function, worst slot-end error in every mode (LSB) | 1 | 0.34 | 0.25 | 0.25 | 0.42 | met |
+| full-scale current, worst mode (mA) | 3.6 to 4.4 | 4.16 | 3.73 | 3.88 | 4.38 | met |
+| settling error at the slot end, N=4 (LSB) | 0.5 | 1.94 | 2.12 | 2.69 | 1.52 | open |
+| largest interleaving tone, 850 MHz, nominal (dBc) | -40 | -55.2 | -47.2 | -50.0 | -58.6 | printed |
 | largest interleaving tone, 850 MHz, 5 mismatch samples (dBc) | -40 | -46.2 to -38.5 | | | | open |
-| largest harmonic spur, 850 MHz (dBc) | -38 | -43.8 | -42.2 | -43.2 | -44.3 | met |
+| largest harmonic spur, 850 MHz (dBc) | -38 | -43.9 | -42.2 | -43.2 | -44.3 | met |
 | supply current, N=4 (mA) | 40 | 20.2 | | | | met |
 
 The ideal codes of the tone record have their own largest spur at -45.6 dBc, which the tone bench
