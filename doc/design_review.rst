@@ -106,7 +106,9 @@ the test or run that covers it, and says where that part is not built yet.
      - high
      - The settle pattern is 63, 0, 63, 0, 0, 63, 0, 63, so each path's code
        inverts every frame, and the error is taken against the same path's
-       static level for that code.
+       static level for that code. The codes come from the logic, so the
+       static level is the slot-end level of the same deck at a quarter of
+       the rate, where every node has settled.
      - settle bench, and tests/test_settle.py.
    * - R13
      - No bench checked full-scale current or output polarity, because every
