@@ -115,6 +115,6 @@ the test or run that covers it, and says where that part is not built yet.
        figure fitted a gain that may be small or negative.
      - high
      - func prints the full-scale current from the signed best-fit slope in
-       the known loads, and the fullscale row holds it to 4 mA within 5 % at
+       the known loads, and the fullscale row holds it to 4 mA within 10 % at
        every corner.
      - fullscale row on the func bench, and tests/test_func.py.
