@@ -6,7 +6,7 @@ CONFIG := signoff/elk_loom.toml
 CH ?= 850
 CORNER ?= typ
 
-.PHONY: all test logic plan tone sim signoff clean
+.PHONY: all test logic plan tone sim corners signoff clean
 
 all: logic
 
@@ -32,6 +32,10 @@ tone: logic
 # one bench at one corner, as while designing
 sim: logic
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# crossed corners of the specification's ranges, outside CI, into doc/corners.md
+corners: logic
+	$(PYTHON) -m elk_loom.corners
 
 # the whole sign-off
 signoff: logic
