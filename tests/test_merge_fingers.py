@@ -48,3 +48,15 @@ def test_garbled_area_fails():
 def test_a_device_with_m_fails():
     with pytest.raises(ValueError):
         merge_fingers.merge(["X0 d g s b sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1u l=1u m=2"])
+
+
+def test_wire_capacitance_counts_both_ends():
+    wires = merge_fingers.wire_capacitance(["C0 np vss 2e-15", "C1 np nn 3e-15", "X0 np g s b sg13_lv_nmos w=1u"])
+    assert wires["np"] == pytest.approx(5.0)
+    assert wires["nn"] == pytest.approx(3.0)
+    assert wires["vss"] == pytest.approx(2.0)
+
+
+def test_garbled_capacitance_fails():
+    with pytest.raises(ValueError):
+        merge_fingers.wire_capacitance(["C0 np vss two"])
