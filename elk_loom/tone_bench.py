@@ -44,7 +44,7 @@ Xdac clk nsel1 nsel0 hold hsel1 hsel0 iref
 .include {ROOT}/circuits/elk_slice.spice
 .include {ROOT}/circuits/elk_dac.spice
 {stimulus}
-.options method=gear reltol=1e-4 xtrtol=7 rshunt=1e10
+.options method=gear reltol=3e-4 xtrtol=7 rshunt=1e10
 .ic v(xdac.xring.q0)={{vdd}} v(xdac.xring.qb0)=0 v(xdac.xring.q1)=0 v(xdac.xring.qb1)={{vdd}}
 + v(xdac.xring.q2)={{vdd}} v(xdac.xring.qb2)=0 v(xdac.xring.q3)=0 v(xdac.xring.qb3)={{vdd}}
 .param fs={fs_mhz}e6 nsel1v=1 nsel0v=0 pat1v=1 pat0v=0 trst={RESET_NS}n
