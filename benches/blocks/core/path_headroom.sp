@@ -50,7 +50,9 @@ Xdriver9 in9 xp9 xn9 vdd vss elk_swdrv
 op
 
 * read the mux
-let full_scale_ma_63 = -i(vloadsupply)*1e3
+* The load also carries both keep-alive currents, which are taken off.
+let keepalive_ma_63 = (@n.xpath.xkap.nsg13_lv_nmos[ids] + @n.xpath.xkan.nsg13_lv_nmos[ids])*1e3
+let full_scale_ma_63 = -i(vloadsupply)*1e3 - keepalive_ma_63
 let output_low_v_63 = v(outn)
 let mux_source_v_63 = v(xpath.nn)
 let mux_vdsat_mv_63 = @n.xpath.xpassn.nsg13_lv_nmos[vdss]*1e3
@@ -96,7 +98,7 @@ let source_margin_mv_63 = vecmin(source_vsat)*1e3
 let switch_vdsat_mv_63 = @n.xpath.xn9.nsg13_lv_nmos[vdss]*1e3
 let source_vdsat_mv_63 = @n.xpath.xs9.nsg13_lv_nmos[vdss]*1e3
 let source_vds_mv_63 = v(xpath.drain9)*1e3
-print full_scale_ma_63 output_low_v_63 mux_source_v_63
+print full_scale_ma_63 keepalive_ma_63 output_low_v_63 mux_source_v_63
 print mux_margin_mv_63 switch_margin_mv_63 source_margin_mv_63
 print mux_vdsat_mv_63 switch_vdsat_mv_63 switch_drop_mv_63 source_vdsat_mv_63 source_vds_mv_63
 
@@ -105,7 +107,9 @@ alter vcode dc = 0
 op
 
 * read the mux
-let full_scale_ma_0 = -i(vloadsupply)*1e3
+* The load also carries both keep-alive currents, which are taken off.
+let keepalive_ma_0 = (@n.xpath.xkap.nsg13_lv_nmos[ids] + @n.xpath.xkan.nsg13_lv_nmos[ids])*1e3
+let full_scale_ma_0 = -i(vloadsupply)*1e3 - keepalive_ma_0
 let output_low_v_0 = v(outp)
 let mux_source_v_0 = v(xpath.np)
 let mux_vdsat_mv_0 = @n.xpath.xpassp.nsg13_lv_nmos[vdss]*1e3
@@ -151,7 +155,7 @@ let source_margin_mv_0 = vecmin(source_vsat)*1e3
 let switch_vdsat_mv_0 = @n.xpath.xp9.nsg13_lv_nmos[vdss]*1e3
 let source_vdsat_mv_0 = @n.xpath.xs9.nsg13_lv_nmos[vdss]*1e3
 let source_vds_mv_0 = v(xpath.drain9)*1e3
-print full_scale_ma_0 output_low_v_0 mux_source_v_0
+print full_scale_ma_0 keepalive_ma_0 output_low_v_0 mux_source_v_0
 print mux_margin_mv_0 switch_margin_mv_0 source_margin_mv_0
 print mux_vdsat_mv_0 switch_vdsat_mv_0 switch_drop_mv_0 source_vdsat_mv_0 source_vds_mv_0
 

@@ -67,8 +67,7 @@ let inl = (vd - vd[0])/lsb - code
 let dnl = (vd[1,63] - vd[0,62])/lsb - 1
 let inl_lsb = vecmax(abs(inl))
 let dnl_lsb = vecmax(abs(dnl))
-let full_scale_ma = -i(vloadsupply)[63]*1e3
-print inl_lsb dnl_lsb full_scale_ma
+print inl_lsb dnl_lsb
 
 * read each cell in units of the average unit
 let cell = vector(10)
@@ -91,6 +90,14 @@ end
 let unit_error = cell/units - 1
 let unit_sigma_pct = sqrt(mean(units*unit_error*unit_error)*10/9)*100
 print unit_sigma_pct
+
+* read the full scale at code 63
+* The load also carries both keep-alive currents, which are taken off.
+alter vcode dc = 63
+op
+let keepalive_ma = (@n.xpath.xkap.nsg13_lv_nmos[ids] + @n.xpath.xkan.nsg13_lv_nmos[ids])*1e3
+let full_scale_ma = -i(vloadsupply)*1e3 - keepalive_ma
+print full_scale_ma keepalive_ma
 .endc
 
 .end
