@@ -16,6 +16,12 @@ XS7 drain7 vbn vss vss sg13_lv_nmos w=16u l=1u ng=2 m=8 $ eight units, one misma
 XS8 drain8 vbn vss vss sg13_lv_nmos w=16u l=1u ng=2 m=8 $ eight units, one mismatch draw
 XS9 drain9 vbn vss vss sg13_lv_nmos w=16u l=1u ng=2 m=8 $ eight units, one mismatch draw
 
+* keep-alive sources
+* One unit always flows in np and nn, so the side that carries no code current
+* still holds its node instead of floating under the gate edges.
+XKAP np vbn vss vss sg13_lv_nmos w=16u l=1u ng=2 m=1 $ one unit keeps np biased
+XKAN nn vbn vss vss sg13_lv_nmos w=16u l=1u ng=2 m=1 $ one unit keeps nn biased
+
 * switch pairs
 XP0 np xp0 drain0 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1 $ 6 um a unit: 40 mV drop at slow_hot
 XN0 nn xn0 drain0 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1 $ 6 um a unit: 40 mV drop at slow_hot
@@ -43,21 +49,5 @@ XPASSP outp gp np vss sg13_lv_nmos w=140u l=0.13u ng=14 m=1 $ VGS 0.714 V at ful
 XDUMPP vdd gd np vss sg13_lv_nmos w=140u l=0.13u ng=14 m=1 $ matches the pass device, so np holds at handover
 XPASSN outn gp nn vss sg13_lv_nmos w=140u l=0.13u ng=14 m=1 $ VGS 0.714 V at full scale, slow_cold
 XDUMPN vdd gd nn vss sg13_lv_nmos w=140u l=0.13u ng=14 m=1 $ matches the pass device, so nn holds at handover
-
-* estimated wire loads
-CWIREP np vss 20f $ bus along ten switch pairs to the mux
-CWIREN nn vss 20f $ bus along ten switch pairs to the mux
-CWIREOUTP outp vss 10f $ pass drain to the output trunk
-CWIREOUTN outn vss 10f $ pass drain to the output trunk
-CWIRE0 drain0 vss 4f $ one unit near the switches
-CWIRE1 drain1 vss 6f $ two units
-CWIRE2 drain2 vss 10f $ four units
-CWIRE3 drain3 vss 18f $ eight units spread over the common-centroid array
-CWIRE4 drain4 vss 18f $ eight units spread over the common-centroid array
-CWIRE5 drain5 vss 18f $ eight units spread over the common-centroid array
-CWIRE6 drain6 vss 18f $ eight units spread over the common-centroid array
-CWIRE7 drain7 vss 18f $ eight units spread over the common-centroid array
-CWIRE8 drain8 vss 18f $ eight units spread over the common-centroid array
-CWIRE9 drain9 vss 18f $ eight units spread over the common-centroid array
 
 .ends elk_path
