@@ -2,11 +2,12 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
 CONFIG := signoff/elk_loom.toml
 CH ?= 850
 CORNER ?= typ
 
-.PHONY: all test logic plan tone sim signoff clean
+.PHONY: all test logic plan tone sim layout signoff clean
 
 all: logic
 
@@ -32,6 +33,10 @@ tone: logic
 # one bench at one corner, as while designing
 sim: logic
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# drawn path: GDS under build/layout and its picture for the datasheet
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/elk_path.py
 
 # the whole sign-off
 signoff: logic

@@ -16,7 +16,7 @@ MUX_HALF = {"w": "70u", "l": "0.13u", "ng": "7"}
 COL_PITCH = 10.2
 ROW_PITCH = 3.6
 SLOT_PITCH = 0.9
-BUS_PITCH = 0.9
+BUS_PITCH = 1.4
 PAIR_GAP = 1.0
 HALF_GAP = 1.2
 SIDE_GAP = 4.0
@@ -28,6 +28,10 @@ LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg
 ACTIV, POLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
 METAL = {1: 8, 2: 10, 3: 30, 4: 50}
 VIA = {1: 19, 2: 29, 3: 49}
+
+# The kit's PCells load only with KLAYOUT_PATH set to its klayout folder.
+if pya.Library.library_by_name("SG13_dev") is None:
+    raise SystemExit("elk_path: library SG13_dev not found; set KLAYOUT_PATH")
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -133,7 +137,13 @@ array_top = y0(9) + UNIT_H
 stripe_y = [y0(0) + (stripe.left + stripe.right) / 2 for stripe in unit_stripes]
 poly_y = [(y0(0) + poly.left, y0(0) + poly.right) for poly in unit_polys]
 
-# the first cut of every track, filled in as the units are placed
+# Tracks of one cell sit side by side over each column, so that neighbouring
+# tracks mostly belong to the same net; slot 4 is kept for a keep-alive source.
+slots = {}
+for column in range(1, 9):
+    units = sorted((cells[(row, column)], row) for row in range(1, 9) if (row, column) in cells)
+    for (cell, row), slot in zip(units, [0, 1, 2, 3, 5, 6, 7, 8]):
+        slots[(row, column)] = slot
 tracks = []
 for row in range(10):
     for column in range(10):
@@ -164,7 +174,7 @@ for row in range(10):
         metal(2, left + 0.2, drain_y - 0.15, left + UNIT_LEN - 0.2, drain_y + 0.15)
         for index in range(8):
             via(1, left + 0.5 + index * (UNIT_LEN - 1.0) / 7, drain_y)
-        slot = 4 if row == 0 else [0, 1, 2, 3, 5, 6, 7, 8][row - 1]
+        slot = slots.get((row, column), 4)
         tracks.append((net, slot_x(column, slot), drain_y, column))
 
 # vbn and vss lines, straps at both ends
@@ -196,7 +206,7 @@ for cell, units in enumerate(SWITCH_UNITS):
 finger = pairs[0][2].height()
 switch_y = switch_top - finger
 gap_x = lambda cell: x0(cell) + UNIT_LEN + 1.1
-NP_Y, NN_Y = switch_y - 1.3, switch_y - 2.5
+NP_Y, NN_Y = switch_y - 1.3, switch_y - 3.5
 m3_verticals = []
 
 bus_span = {net: [gap_x(cell)] * 2 for cell, net in enumerate(bus_y)}
@@ -331,7 +341,7 @@ for side, (net, out) in enumerate((("np", "outp"), ("nn", "outn"))):
     bus_span[net].append(x)
 
 for net, y in (("np", NP_Y), ("nn", NN_Y)):
-    hline(2, y, min(bus_span[net]) - 0.3, max(bus_span[net]) + 0.3, width=0.6)
+    hline(2, y, min(bus_span[net]) - 0.3, max(bus_span[net]) + 0.3, width=0.5)
     label(2, net, min(bus_span[net]), y)
 
 # mux lines to the pin edge
@@ -377,6 +387,7 @@ print(f"elk_path: {box.width():.1f} um x {box.height():.1f} um, written to {OUT_
 view = pya.LayoutView()
 view.load_layout(OUT_GDS)
 view.load_layer_props(LYP)
+view.set_config("grid-visible", "false")
 view.max_hier()
 view.zoom_fit()
 view.save_image(OUT_PNG, 900, int(900 * box.height() / box.width()))
