@@ -215,7 +215,7 @@ gate_lines = []
 for cell, pcell, activ, stripes, polys in pairs:
     centre = gap_x(cell)
     width = activ.width()
-    assert width + PAIR_GAP < COL_PITCH - 0.5, "switch pair wider than a column"
+    assert 2 * width + PAIR_GAP < COL_PITCH - 0.4, "switch pair wider than a column"
     for side, left in (("p", centre - PAIR_GAP / 2 - width), ("n", centre + PAIR_GAP / 2)):
         top.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(left - activ.left, switch_y - activ.bottom)))
         xs = [left + (stripe.left + stripe.right) / 2 - activ.left for stripe in stripes]
