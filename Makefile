@@ -2,11 +2,13 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
 CONFIG := signoff/elk_loom.toml
 CH ?= 850
 CORNER ?= typ
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test logic plan tone sim corners signoff clean
+.PHONY: all test logic plan tone sim layout corners signoff clean
 
 all: logic
 
@@ -33,8 +35,14 @@ tone: logic
 sim: logic
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
+# drawn path: GDS and picture, then its extracted netlist with the fingers merged
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/elk_path.py
+	$(SIGNOFF) extract signoff/elk_path.toml elk_path
+	$(PYTHON) layout/merge_fingers.py build/extracted/elk_path.spice build/layout/elk_path.extracted.spice --schematic circuits/elk_path.spice
+
 # crossed corners of the specification's ranges, outside CI, into doc/corners.md
-corners: logic
+corners: logic layout
 	$(PYTHON) -m elk_loom.corners
 
 # the whole sign-off

@@ -50,20 +50,4 @@ XDUMPN vdd gd nn vss sg13_lv_nmos w=140u l=0.13u ng=14 m=1 $ matches the pass de
 XKAP np vbn vss vss sg13_lv_nmos w=16u l=1u ng=2 m=2 $ two units, 135 uA: the node settles before 0.7 of a slot at slow_hot
 XKAN nn vbn vss vss sg13_lv_nmos w=16u l=1u ng=2 m=2 $ two units, 135 uA: the node settles before 0.7 of a slot at slow_hot
 
-* estimated wire loads
-CWIREP np vss 20f $ bus along ten switch pairs to the mux
-CWIREN nn vss 20f $ bus along ten switch pairs to the mux
-CWIREOUTP outp vss 10f $ pass drain to the output trunk
-CWIREOUTN outn vss 10f $ pass drain to the output trunk
-CWIRE0 drain0 vss 4f $ one unit near the switches
-CWIRE1 drain1 vss 6f $ two units
-CWIRE2 drain2 vss 10f $ four units
-CWIRE3 drain3 vss 18f $ eight units spread over the common-centroid array
-CWIRE4 drain4 vss 18f $ eight units spread over the common-centroid array
-CWIRE5 drain5 vss 18f $ eight units spread over the common-centroid array
-CWIRE6 drain6 vss 18f $ eight units spread over the common-centroid array
-CWIRE7 drain7 vss 18f $ eight units spread over the common-centroid array
-CWIRE8 drain8 vss 18f $ eight units spread over the common-centroid array
-CWIRE9 drain9 vss 18f $ eight units spread over the common-centroid array
-
 .ends elk_path
