@@ -205,6 +205,11 @@ for cell, units in enumerate(SWITCH_UNITS):
     pairs.append((cell, pcell, activ, stripes, polys))
 finger = pairs[0][2].height()
 switch_y = switch_top - finger
+assert finger >= 1.3, "switch finger too short for two straps"
+
+# Both straps sit inside the finger, 0.3 um from its ends, so a short finger
+# keeps 0.5 um between them.
+TOP_STRAP, FOOT_STRAP = switch_top - 0.3, switch_y + 0.3
 gap_x = lambda cell: x0(cell) + UNIT_LEN + 1.1
 NP_Y, NN_Y = switch_y - 1.3, switch_y - 3.5
 m3_verticals = []
@@ -231,24 +236,24 @@ for cell, pcell, activ, stripes, polys in pairs:
 
         # sources up to the pair's strap, drains down to the strap at the foot
         for index, x in enumerate(xs):
-            via(1, x, switch_top - 0.7 if index % 2 == 0 else switch_y + 0.7)
-        metal(2, left, switch_y + 0.5, left + width, switch_y + 0.9)
+            via(1, x, TOP_STRAP if index % 2 == 0 else FOOT_STRAP)
+        metal(2, left, FOOT_STRAP - 0.2, left + width, FOOT_STRAP + 0.2)
         if side == "p":
-            vline(2, left + 0.3, NP_Y, switch_y + 0.9)
+            vline(2, left + 0.3, NP_Y, FOOT_STRAP + 0.2)
             bus_span["np"].append(left + 0.3)
         else:
-            via(2, left + 0.3, switch_y + 0.7)
+            via(2, left + 0.3, FOOT_STRAP)
             via(2, left + 0.3, NN_Y)
-            vline(3, left + 0.3, NN_Y, switch_y + 0.9)
+            vline(3, left + 0.3, NN_Y, FOOT_STRAP + 0.2)
             m3_verticals.append(left + 0.3)
             bus_span["nn"].append(left + 0.3)
-    metal(2, centre - PAIR_GAP / 2 - width, switch_top - 0.9, centre + PAIR_GAP / 2 + width, switch_top - 0.5)
+    metal(2, centre - PAIR_GAP / 2 - width, TOP_STRAP - 0.2, centre + PAIR_GAP / 2 + width, TOP_STRAP + 0.2)
 
     # drain bus down to the pair
     net = f"drain{cell}"
-    via(2, centre, switch_top - 0.7)
+    via(2, centre, TOP_STRAP)
     via(2, centre, bus_y[net])
-    vline(3, centre, switch_top - 0.9, bus_y[net] + 0.2)
+    vline(3, centre, TOP_STRAP - 0.2, bus_y[net] + 0.2)
 
 switch_left = gap_x(0) - PAIR_GAP / 2 - pairs[0][2].width()
 switch_right = gap_x(9) + PAIR_GAP / 2 + pairs[9][2].width()
