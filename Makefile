@@ -38,7 +38,7 @@ sim: logic
 # drawn path: GDS and picture, then its extracted netlist with the fingers merged
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/elk_path.py
-	$(SIGNOFF) extract signoff/elk_path.toml elk_path
+	$(SIGNOFF) extract layout/extract.toml elk_path
 	$(PYTHON) layout/merge_fingers.py build/extracted/elk_path.spice build/layout/elk_path.extracted.spice --schematic circuits/elk_path.spice
 
 # crossed corners of the specification's ranges, outside CI, into doc/corners.md
