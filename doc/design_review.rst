@@ -118,3 +118,43 @@ the test or run that covers it, and says where that part is not built yet.
        the known loads, and the fullscale row holds it to 4 mA within 10 % at
        every corner.
      - fullscale row on the func bench, and tests/test_func.py.
+   * - R14
+     - A single clocked gate is transparent for half a clock, and the ring's
+       enable settles up to 272 ps after its edge at slow_hot, so at N=2 and
+       N=3 the output edge would follow the ring chain again.
+     - high
+     - The wide clocked stage is the slave of a master-slave pair whose master
+       is transparent on the opposite phase, so its enable settles well
+       before the firing edge in every mode.
+     - benches/blocks/timing/ring_mismatch.sp (spread of every line edge over ten seeds), func at every corner in every mode, interleave_850 over five samples.
+   * - R15
+     - Retiming moves each pass window against the ring's phase, while frame
+       and load[k] still came from the ring, so at N=2 on the slow corner the
+       codes could move inside a path's own slot.
+     - high
+     - frame and load[k] are taken at the same latency as the retimed
+       windows.
+     - func in every mode at every corner. flow_setup_slack and flow_hold_slack are not built yet.
+   * - R16
+     - During make-before-break the current splits between pass and dump, so
+       the output edge depends on both lines. Retiming the pass line alone
+       left the effective edge at 1.0 to 1.4 ps sigma.
+     - medium
+     - Both lines are fired from the same clock edge by their own wide
+       stages, and the skew budget holds for both lines' edges.
+     - benches/blocks/timing/ring_mismatch.sp prints the spread of both lines' on and off edges. model_agreement is not built yet.
+   * - R17
+     - The keep-alive sources were in no block and no drawing, and their
+       current lowers the output, which the headroom figure did not include.
+     - medium
+     - The keep-alive sources belong to elk_path, are drawn in the dummy
+       ring, and carry at most 190 uA a side.
+     - LVS of the drawn elk_path (signoff/elk_path.toml), settle and settle_extracted, and the headroom rows, which run with the keep-alive in place on the extracted path.
+   * - R18
+     - CI was allowed 60 minutes once the layout, model and flow are in, and
+       the drawn path adds several hundred devices to every run.
+     - low
+     - CI stays within 30 minutes on 8 cores and 200 CPU-minutes, measured on
+       the extracted path. Benches are made faster first, and a locked row's
+       samples stay in CI.
+     - .ci/run prints its wall and CPU time; the linearity deck sweeps only the held path, and the tone deck runs at reltol 3e-4 (doc/notes/tone-tolerance.md).
