@@ -7,7 +7,7 @@ XPI inverse in vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1 $ keeps the load on th
 XNI inverse in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ quick fall, so xn rises early
 
 * xn stage
-XPN xn inverse vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1 $ 70 ps rise into an 8-unit switch gate (up to 220 fF)
+XPN xn inverse vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1 $ sized for the 220 fF gate of an 8-unit cell with 6 um switches, now about a quarter of that
 XNN xn inverse vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1 $ xn falls only after xp has risen
 
 * xp stage

@@ -16,3 +16,12 @@ This is not fixed in the first cut, and the settle row stays open. The candidate
 pass and dump device (less coupling, at the cost of the 0.72 V VGS budget), equal and opposite
 kicks from the pass and dump edges (make-before-break skews them), and a small keep-alive current
 on each side that gives the node a defined level.
+
+## Fix
+
+Each path now has a keep-alive source of two units (about 135 uA) on np and on nn, gate on vbn,
+and the switches shrank from 6 um to 1.5 um a unit, which cuts the charge that each edge moves on
+those nodes. With clean gate edges the path reaches 0.010 LSB at the slot end at slow_hot
+(block deck path_pump), and the whole circuit with the first cut's mux driver reads 0.115 LSB at
+typ and 0.601 LSB at slow_hot, where the rest comes from that driver's early handover
+(core-keepalive.md has every attempt). All of these are schematic figures.
