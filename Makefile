@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 
 .PHONY: all test logic plan tone sim layout corners signoff clean
 
-all: logic
+all: logic layout
 
 # measurement, plan and pattern tests
 test:
@@ -27,12 +27,12 @@ plan:
 	$(PYTHON) -m elk_loom.plan
 
 # transistor tone at one channel, every spur printed
-tone: logic
+tone: logic layout
 	CH=$(CH) $(SIGNOFF) sim $(CONFIG) tone --corner $(CORNER) --samples 0
 	cat build/signoff/elk_loom.sim.tone/spec/tone/$(CORNER)/command.log
 
 # one bench at one corner, as while designing
-sim: logic
+sim: logic layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # drawn path: GDS and picture, then its extracted netlist with the fingers merged
@@ -45,9 +45,10 @@ layout:
 corners: logic layout
 	$(PYTHON) -m elk_loom.corners
 
-# the whole sign-off
-signoff: logic
+# the whole sign-off, both configurations
+signoff: logic layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/elk_path.toml
 
 clean:
 	rm -rf build

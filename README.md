@@ -69,15 +69,45 @@ mode, the tones and the image of every channel centre.
 | frame, load0 to load3 | output | clocks for elk_demux |
 | outp, outn | output | V(outp) - V(outn) rises with the code; 50 ohm rppd per side to vdd inside |
 
+## The drawn path
+
+![elk_path](doc/elk_path_layout.png)
+
+`layout/elk_path.py` draws one path with KLayout and the kit's PCells, and `make layout` writes
+`build/layout/elk_path.gds` and the picture above. The 63 source units and a spare fill the
+middle 8 by 8 of a 10 by 10 array, whose outer ring holds dummy units and the two keep-alive
+sources of each side. Each thermometer cell has two units in every quadrant, point-symmetric
+about the centre. The drain tracks run straight down the columns to one row of switch pairs in
+cell order, and the pass and dump devices of each side are interleaved ABBA below it. Every
+pin leaves on the bottom edge. The cell is 110.5 um by 81.5 um (9002 um2).
+
+Magic writes each finger as a device of its own, 382 in one path, which made every
+whole-circuit transient about three times slower. `layout/merge_fingers.py` merges fingers on
+the same nets and of the same size into one instance with m, named as in the schematic, and
+keeps every extracted capacitance. Both configurations simulate that netlist, and signoff checks
+that it matches the schematic and holds Magic's capacitance. The wiring that the drawing adds,
+from the same `make layout` run, against the estimates that the schematic carried before:
+
+| net | extracted wire (fF) | schematic estimate (fF) |
+|---|---|---|
+| np, nn | 75.1, 78.4 | 20 |
+| outp, outn (one path) | 22.4, 21.6 | 10 |
+| drain0, drain1, drain2 | 11.1, 16.5, 21.6 | 4, 6, 10 |
+| drain3 to drain9 | 35.3 to 38.5 | 18 |
+
+Most of the capacitance on np and nn sits between the Metal1 stripes inside the PCell fingers,
+which the estimates left out.
+
 ## Using it
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with OSDI, Verilator, Python 3 and
-the `signoff` command. `signoff` is the project's sign-off tool: it simulates every bench at the
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with OSDI, Verilator, KLayout, Magic,
+Python 3 and the `signoff` command. `signoff` is the project's sign-off tool: it simulates every bench at the
 corners of the specification and judges each figure. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which CI prints.
 
-Run the whole sign-off (this builds the logic library first):
+Run the whole sign-off of both configurations (this builds the logic library and the layout
+first):
 
     pip install -r requirements.txt && make signoff
 
@@ -86,8 +116,9 @@ Run the tests of the measurement scripts, the frequency plan and the patterns:
     make test
 
 Other targets: `make plan`, `make tone CH=850` (the transistor tone at the typical corner, every
-spur labelled as harmonic, offset or gain/timing), and `make sim BENCH=func` for one bench at
-one corner while designing.
+spur labelled as harmonic, offset or gain/timing), `make layout`, `make corners` (the crossed
+corners of the specification's ranges, about 30 minutes on 8 cores, outside CI, written to
+`doc/corners.md`) and `make sim BENCH=func` for one bench at one corner while designing.
 
 ## Layout of the repository
 
@@ -97,5 +128,7 @@ one corner while designing.
 | rtl | elk_demux |
 | benches | ngspice testbenches of the sign-off, and block benches under blocks |
 | elk_loom | frequency plan, patterns and measurement scripts |
-| signoff | the sign-off configuration, the locked limits and the open items |
-| doc | design review and design notes |
+| layout | the drawing script of elk_path, its extraction set-up and the finger merge |
+| signoff | the two sign-off configurations, the locked limits and the open items |
+| doc | design review, design notes, crossed corners and the layout picture |
+| tests | tests of the scripts, and the planted faults under faults |
