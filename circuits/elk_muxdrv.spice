@@ -1,6 +1,6 @@
 * elk_muxdrv
 
-.subckt elk_muxdrv ph hold hsel1 hsel0 k1 k0 gp gd vdd vss
+.subckt elk_muxdrv arm ckp ckn hold hsel1 hsel0 k1 k0 gp gd vdd vss
 
 * hold inverse
 XMholdn holdn hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ static, small
@@ -22,37 +22,71 @@ XMpass0p match0 hn0 k0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ static, small
 XMflip0n match0 k0 hsel0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ static, small
 XMflip0p match0 k0 hn0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ static, small
 
-* held path select
-XMsela seln hold sela vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ static, small
-XMselb sela match1 selb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ static, small
-XMselc selb match0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ static, small
-XMseld seln hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ static, small
-XMsele seln match1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ static, small
-XMself seln match0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ static, small
-XMselg sel seln vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ static, small
-XMselh sel seln vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ static, small
+* held path select, low on the selected path
+XMsela seln hold sela vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1  $ static, drives ma through the hold gate
+XMselb sela match1 selb vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1  $ static, drives ma through the hold gate
+XMselc selb match0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1  $ static, drives ma through the hold gate
+XMseld seln hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  $ static, drives ma through the hold gate
+XMsele seln match1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  $ static, drives ma through the hold gate
+XMself seln match0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  $ static, drives ma through the hold gate
 
-* phase select
-* The hold select is a transmission gate, so p follows ph without a gate of its own.
-* gd then rises one gate after p and gp one gate after pb, which keeps the pass-on
-* and pass-off edges at the same depth.
-XMtgn p holdn ph vss sg13_lv_nmos w=8u l=0.13u ng=3 m=1  $ passes ph into about 60 fF
-XMtgp p hold ph vdd sg13_lv_pmos w=16u l=0.13u ng=5 m=1  $ passes ph into about 60 fF
-XMtghn p hold sel vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ static, small
-XMtghp p holdn sel vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ static, small
-XMpbn pb p vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1  $ drives the pass-line gates
-XMpbp pb p vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 m=1  $ drives the pass-line gates
+* enable latch, open while ckp is low
+* The nMOS half is clocked by ckn, which rises one gate after ckp falls. At the rising edge
+* ckn falls after ckp rises, which is safe because arm moves only a ring delay later.
+XMfwa maa arm vdd vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ ma settles within 50 ps at slow_hot
+XMfwb ma ckp maa vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ as above
+XMfwc ma ckn mab vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1  $ as above
+XMfwd mab arm vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1  $ as above
+XMfba mac a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ keeps ma while ckp is high, weak so that hold wins
+XMfbb ma ckn mac vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ as above
+XMfbc ma ckp mad vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ as above
+XMfbd mad a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ as above
 
-* pass gate line
-XMgpup gp pb vdd vdd sg13_lv_pmos w=32u l=0.13u ng=11 m=1  $ gp rises in 32 ps 20-80 at typ into about 150 fF
-XMgpkeep gp gd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  $ holds gp high until gd is up
-XMgpdn1 gp gd gpa vss sg13_lv_nmos w=24u l=0.13u ng=8 m=1  $ gp falls in 28 ps, two in series
-XMgpdn2 gpa pb vss vss sg13_lv_nmos w=24u l=0.13u ng=8 m=1  $ gp falls in 28 ps, two in series
+* held select onto the latch
+* hold keeps ckp high, so the latch is closed and only its weak feedback opposes seln.
+XMhtn ma hold seln vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1  $ static, stronger than the feedback
+XMhtp ma holdn seln vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ static, stronger than the feedback
 
-* dump gate line
-XMgdup gd p vdd vdd sg13_lv_pmos w=36u l=0.13u ng=12 m=1  $ gd rises first on pass-off
-XMgdkeep gd gp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  $ holds gd high until gp is up
-XMgddn1 gd gp gda vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1  $ gd falls after gp is up, 45 ps
-XMgddn2 gda p vss vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1  $ gd falls after gp is up, 45 ps
+* line enables
+* a drives the enable gates of the pass stage, ab those of the dump stage.
+XMan a ma vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1  $ a settles within 30 ps into 50 fF
+XMap a ma vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 m=1  $ as above
+XMabn ab a vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1  $ ab settles one gate after a
+XMabp ab a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ as above
+
+* pass line, set to a while ckp is high, then held from its own level while ckn is high
+* Pass-on fires on ckp through the nMOS stack, pass-off on the ckn fall through the pMOS stack.
+* Three inverters taper to the line, so that the shared clock lines see small gates.
+XMpsa xp ckp xpa vss sg13_lv_nmos w=8u l=0.13u ng=3 m=1  $ fires pass-on, wide for matching
+XMpsb xpa a vss vss sg13_lv_nmos w=8u l=0.13u ng=3 m=1  $ on through the edge
+XMpsc xp ckn xpb vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ holds xp low while gp is high
+XMpsd xpb gp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ as above
+XMpse xpc ckp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ holds xp high while ckp is low, small for the falling-edge gap
+XMpsf xpc a vdd vdd sg13_lv_pmos w=16u l=0.13u ng=5 m=1  $ on through pass-off
+XMpsg xp ckn xpc vdd sg13_lv_pmos w=16u l=0.13u ng=5 m=1  $ fires pass-off, wide for matching
+XMpsh xp gp xpc vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  $ holds xp high while gp is low
+XMp1n xp1 xp vss vss sg13_lv_nmos w=8u l=0.13u ng=3 m=1  $ taper, fan-out of about 2.5
+XMp1p xp1 xp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=5 m=1  $ taper
+XMp2n xp2 xp1 vss vss sg13_lv_nmos w=20u l=0.13u ng=7 m=1  $ taper
+XMp2p xp2 xp1 vdd vdd sg13_lv_pmos w=40u l=0.13u ng=14 m=1  $ taper
+XMgpn gp xp2 vss vss sg13_lv_nmos w=48u l=0.13u ng=16 m=1  $ gp falls 20-80 in 35 ps at slow_hot into two 140 um gates
+XMgpp gp xp2 vdd vdd sg13_lv_pmos w=112u l=0.13u ng=38 m=1  $ gp rises 20-80 in 35 ps at slow_hot
+
+* dump line, the same stage on ab
+* Dump-on fires on ckp with the incoming pass-on, dump-off on the ckn fall with the outgoing pass-off.
+XMdma xd ckp xda vss sg13_lv_nmos w=8u l=0.13u ng=3 m=1  $ fires dump-on, as the pass stage
+XMdmb xda ab vss vss sg13_lv_nmos w=8u l=0.13u ng=3 m=1  $ as the pass stage
+XMdmc xd ckn xdb vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ as the pass stage
+XMdmd xdb gd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ as the pass stage
+XMdme xdc ckp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ as the pass stage
+XMdmf xdc ab vdd vdd sg13_lv_pmos w=16u l=0.13u ng=5 m=1  $ as the pass stage
+XMdmg xd ckn xdc vdd sg13_lv_pmos w=16u l=0.13u ng=5 m=1  $ fires dump-off, as the pass stage
+XMdmh xd gd xdc vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  $ as the pass stage
+XMd1n xd1 xd vss vss sg13_lv_nmos w=8u l=0.13u ng=3 m=1  $ as the pass stage
+XMd1p xd1 xd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=5 m=1  $ as the pass stage
+XMd2n xd2 xd1 vss vss sg13_lv_nmos w=20u l=0.13u ng=7 m=1  $ as the pass stage
+XMd2p xd2 xd1 vdd vdd sg13_lv_pmos w=40u l=0.13u ng=14 m=1  $ as the pass stage
+XMgdn gd xd2 vss vss sg13_lv_nmos w=48u l=0.13u ng=16 m=1  $ as gp
+XMgdp gd xd2 vdd vdd sg13_lv_pmos w=112u l=0.13u ng=38 m=1  $ as gp
 
 .ends elk_muxdrv

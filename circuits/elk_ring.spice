@@ -1,10 +1,37 @@
 * elk_ring
 
-.subckt elk_ring clk nsel1 nsel0 ph0 ph1 ph2 ph3 frame load0 load1 load2 load3 vdd vss
+.subckt elk_ring clk hold nsel1 nsel0 arm0 arm1 arm2 arm3 ckp ckn frame load0 load1 load2 load3 vdd vss
 
 * clock receiver
 XMrcvn clkn clk vss vss sg13_lv_nmos w=16u l=0.13u ng=5 m=1  $ clkn falls 25 ps after clk into 24 clocked gates
 XMrcvp clkn clk vdd vdd sg13_lv_pmos w=32u l=0.13u ng=11 m=1  $ symmetric edges on clkn
+
+* mux line clocks
+* ckp is a pulse of about 100 ps at typ from each rising clock edge, and ckn its inverse one
+* gate later, so that every handover is make-before-break. Only the ckp rise and the ckn fall
+* time the mux lines. The enable latches open when the pulse ends, early enough for the ring's
+* enables to settle a quarter slot before the next edge.
+* hold forces ckp high and ckn low, which leaves each mux line to its static enable.
+XMhldn holdn hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ static, small
+XMhldp holdn hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ static, small
+XMpw1n pw1 clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1  $ pulse width, three gates
+XMpw1p pw1 clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  $ pulse width
+XMpw2n pw2 pw1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ pulse width
+XMpw2p pw2 pw1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1  $ pulse width
+XMpw3n pw3 pw2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1  $ drives the pulse gate
+XMpw3p pw3 pw2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ drives the pulse gate
+XMckra ckr clk ckra vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1  $ fast fall on the timed edge, two in series
+XMckrb ckra pw3 vss vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1  $ ends the pulse, two in series
+XMckrc ckr clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1  $ untimed rise
+XMckrd ckr pw3 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=5 m=1  $ ends the pulse
+XMckpa ckp ckr ckpa vss sg13_lv_nmos w=20u l=0.13u ng=7 m=1  $ ckp falls early, which opens the enable latches
+XMckpb ckpa holdn vss vss sg13_lv_nmos w=20u l=0.13u ng=7 m=1  $ static, in series
+XMckpc ckp ckr vdd vdd sg13_lv_pmos w=40u l=0.13u ng=14 m=1  $ ckp rises in 25 ps into about 200 fF
+XMckpd ckp holdn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  $ static, small
+XMckna ckn ckp vss vss sg13_lv_nmos w=16u l=0.13u ng=5 m=1  $ one gate after ckp, falls in 25 ps into about 250 fF
+XMcknb ckn ckp vdd vdd sg13_lv_pmos w=32u l=0.13u ng=11 m=1  $ rises one gate after ckp falls
+Cckp ckp vss 20f  $ estimated wire to the four drivers
+Cckn ckn vss 20f  $ estimated wire to the four drivers
 
 * frame clock
 * Five inversions delay the frame clock by 100 to 200 ps, because d0 settles later than
@@ -67,9 +94,6 @@ XM0k qb0 y0 qb0a vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ as above
 XM0l qb0 y0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1  $ qb falls on pass-on
 XM0m q0 qb0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1  $ q feeds the next stage, d0 and the loads
 XM0n q0 qb0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1  $ as above
-XM0o ph0 qb0 vss vss sg13_lv_nmos w=8u l=0.13u ng=3 m=1  $ drives about 60 fF through the driver input
-XM0p ph0 qb0 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=5 m=1  $ as above
-Cph0 ph0 vss 5f  $ estimated wire to the driver
 
 * stage 1
 XM1a x1c q0 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ as stage 0
@@ -86,9 +110,6 @@ XM1k qb1 y1 qb1a vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ as stage 0
 XM1l qb1 y1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1  $ as stage 0
 XM1m q1 qb1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1  $ as stage 0
 XM1n q1 qb1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1  $ as stage 0
-XM1o ph1 qb1 vss vss sg13_lv_nmos w=8u l=0.13u ng=3 m=1  $ as stage 0
-XM1p ph1 qb1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=5 m=1  $ as stage 0
-Cph1 ph1 vss 5f  $ estimated wire to the driver
 
 * stage 2
 XM2a x2c q1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ as stage 0
@@ -105,9 +126,6 @@ XM2k qb2 y2 qb2a vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ as stage 0
 XM2l qb2 y2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1  $ as stage 0
 XM2m q2 qb2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1  $ as stage 0
 XM2n q2 qb2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1  $ as stage 0
-XM2o ph2 qb2 vss vss sg13_lv_nmos w=8u l=0.13u ng=3 m=1  $ as stage 0
-XM2p ph2 qb2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=5 m=1  $ as stage 0
-Cph2 ph2 vss 5f  $ estimated wire to the driver
 
 * stage 3
 XM3a x3c q2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ as stage 0
@@ -124,13 +142,44 @@ XM3k qb3 y3 qb3a vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ as stage 0
 XM3l qb3 y3 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1  $ as stage 0
 XM3m q3 qb3 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1  $ as stage 0
 XM3n q3 qb3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1  $ as stage 0
-XM3o ph3 qb3 vss vss sg13_lv_nmos w=8u l=0.13u ng=3 m=1  $ as stage 0
-XM3p ph3 qb3 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=5 m=1  $ as stage 0
-Cph3 ph3 vss 5f  $ estimated wire to the driver
 
 * q3 has no stage or feedback to drive, so it gets their gate area as dummy load
 XMdummyn vss q3 vss vss sg13_lv_nmos w=10u l=0.13u ng=3 m=1  $ gate area of fb and the stage input
 XMdummyp vdd q3 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=5 m=1  $ gate area of fb and the stage input
+
+* path enables
+* Path k samples the input of ring stage k, so its mux window opens on the same clock edge
+* as ring phase k and frame and load keep their place against it. Each is taken from qb,
+* which settles about 50 ps before q. arm0 is the q of the last stage in use rather than d0,
+* because the NOR of d0 rises on the slow qb edge through three pMOS in series.
+XMarm0a arm0 qb1 arm0s vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1  $ q of the last stage in use, taken from qb
+XMarm0b arm0 en3 arm0s vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1  $ static, stage 1 is last only at N=2
+XMarm0c arm0s qb2 arm0t vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1  $ as arm0a
+XMarm0d arm0s len3n arm0t vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1  $ static, stage 2 is last only at N=3
+XMarm0e arm0t qb3 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1  $ as arm0a
+XMarm0f arm0t len4n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1  $ static, stage 3 is last only at N=4
+XMarm0g arm0u qb1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ arm0 rises on the fast qb fall
+XMarm0h arm0 en3 arm0u vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ static, in series
+XMarm0i arm0v qb2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ as arm0g
+XMarm0j arm0 len3n arm0v vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ static, in series
+XMarm0k arm0w qb3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ as arm0g
+XMarm0l arm0 len4n arm0w vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ static, in series
+XMarm0m len3n len3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ static, small
+XMarm0n len3n len3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ static, small
+XMarm1a arm1 qb0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ drives one latch input and wire
+XMarm1b arm1 qb0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1  $ drives one latch input and wire
+XMarm2a arm2 qb1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ low unless N is 3 or 4
+XMarm2b arm2 len2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1  $ static
+XMarm2c arm2s len2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ static, in series
+XMarm2d arm2 qb1 arm2s vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ two in series
+XMarm3a arm3 qb2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ low unless N is 4
+XMarm3b arm3 len4n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1  $ static
+XMarm3c arm3s len4n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ static, in series
+XMarm3d arm3 qb2 arm3s vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ two in series
+Carm0 arm0 vss 5f  $ estimated wire to the driver
+Carm1 arm1 vss 5f  $ estimated wire to the driver
+Carm2 arm2 vss 5f  $ estimated wire to the driver
+Carm3 arm3 vss 5f  $ estimated wire to the driver
 
 * frame stage
 XMfra xf d0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  $ small, samples once a frame

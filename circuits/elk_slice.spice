@@ -1,9 +1,9 @@
 * elk_slice
 
-.subckt elk_slice outp outn vbn ph hold hsel1 hsel0 k1 k0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 vdd vss
+.subckt elk_slice outp outn vbn arm ckp ckn hold hsel1 hsel0 k1 k0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 vdd vss
 
 * mux gates
-Xmuxdrv ph hold hsel1 hsel0 k1 k0 gp gd vdd vss elk_muxdrv
+Xmuxdrv arm ckp ckn hold hsel1 hsel0 k1 k0 gp gd vdd vss elk_muxdrv
 
 * switch drivers
 Xswdrv0 c0 xp0 xn0 vdd vss elk_swdrv

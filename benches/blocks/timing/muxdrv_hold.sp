@@ -1,21 +1,22 @@
-* elk_muxdrv hold override, each hsel value with the ring running at N=4
+* elk_muxdrv hold override, each hsel value with the clock running at N=4, held high and held low
 
 .include ../../../circuits/elk_ring.spice
 .include ../../../circuits/elk_muxdrv.spice
 
 * ring and drivers
-Xring clk nsel1 nsel0 ph0 ph1 ph2 ph3 frame load0 load1 load2 load3 vdd 0 elk_ring
-Xdrive0 ph0 hold hsel1 hsel0 0 0 gp0 gd0 vdd 0 elk_muxdrv
-Xdrive1 ph1 hold hsel1 hsel0 0 vdd gp1 gd1 vdd 0 elk_muxdrv
-Xdrive2 ph2 hold hsel1 hsel0 vdd 0 gp2 gd2 vdd 0 elk_muxdrv
-Xdrive3 ph3 hold hsel1 hsel0 vdd vdd gp3 gd3 vdd 0 elk_muxdrv
+Xring clk hold nsel1 nsel0 arm0 arm1 arm2 arm3 ckp ckn frame load0 load1 load2 load3 vdd 0 elk_ring
+Xdrive0 arm0 ckp ckn hold hsel1 hsel0 0 0 gp0 gd0 vdd 0 elk_muxdrv
+Xdrive1 arm1 ckp ckn hold hsel1 hsel0 0 vdd gp1 gd1 vdd 0 elk_muxdrv
+Xdrive2 arm2 ckp ckn hold hsel1 hsel0 vdd 0 gp2 gd2 vdd 0 elk_muxdrv
+Xdrive3 arm3 ckp ckn hold hsel1 hsel0 vdd vdd gp3 gd3 vdd 0 elk_muxdrv
 
 * supplies and pins
 * Vdd feeds the ring and the drivers alone, the mux pairs draw from Vdump and Vout.
 Vdd vdd 0 {vdd}
 Vdump dump 0 {vdd}
 Vout out 0 1.0
-Vclock clock 0 pulse(0 {vdd} 265.96p 30p 30p 235.96p 531.91p)
+.param clocklow=0
+Vclock clock 0 pulse({clocklow} {vdd} 265.96p 30p 30p 235.96p 531.91p)
 Rclock clock clk 50
 Vnsel1 nsel1 0 {vdd}
 Vnsel0 nsel0 0 0
@@ -33,47 +34,48 @@ Cload3 load3 0 10f
 * mux pairs of each path
 * Each pass drain reaches out through its own zero-volt source, which reads the path current.
 Vpass0 out pass0 0
-XMpass0p pass0 gp0 sourcep0 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-XMpass0n out gp0 sourcen0 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-XMdump0p dump gd0 sourcep0 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-XMdump0n dump gd0 sourcen0 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+XMpass0p pass0 gp0 sourcep0 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
+XMpass0n out gp0 sourcen0 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
+XMdump0p dump gd0 sourcep0 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
+XMdump0n dump gd0 sourcen0 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
 Isource0p sourcep0 0 4m
 Isource0n sourcen0 0 0.25m
-Cwirep0 gp0 0 15f
-Cwired0 gd0 0 15f
+Cwirep0 gp0 0 20f
+Cwired0 gd0 0 20f
 Vpass1 out pass1 0
-XMpass1p pass1 gp1 sourcep1 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-XMpass1n out gp1 sourcen1 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-XMdump1p dump gd1 sourcep1 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-XMdump1n dump gd1 sourcen1 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+XMpass1p pass1 gp1 sourcep1 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
+XMpass1n out gp1 sourcen1 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
+XMdump1p dump gd1 sourcep1 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
+XMdump1n dump gd1 sourcen1 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
 Isource1p sourcep1 0 4m
 Isource1n sourcen1 0 0.25m
-Cwirep1 gp1 0 15f
-Cwired1 gd1 0 15f
+Cwirep1 gp1 0 20f
+Cwired1 gd1 0 20f
 Vpass2 out pass2 0
-XMpass2p pass2 gp2 sourcep2 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-XMpass2n out gp2 sourcen2 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-XMdump2p dump gd2 sourcep2 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-XMdump2n dump gd2 sourcen2 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+XMpass2p pass2 gp2 sourcep2 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
+XMpass2n out gp2 sourcen2 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
+XMdump2p dump gd2 sourcep2 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
+XMdump2n dump gd2 sourcen2 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
 Isource2p sourcep2 0 4m
 Isource2n sourcen2 0 0.25m
-Cwirep2 gp2 0 15f
-Cwired2 gd2 0 15f
+Cwirep2 gp2 0 20f
+Cwired2 gd2 0 20f
 Vpass3 out pass3 0
-XMpass3p pass3 gp3 sourcep3 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-XMpass3n out gp3 sourcen3 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-XMdump3p dump gd3 sourcep3 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-XMdump3n dump gd3 sourcen3 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+XMpass3p pass3 gp3 sourcep3 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
+XMpass3n out gp3 sourcen3 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
+XMdump3p dump gd3 sourcep3 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
+XMdump3n dump gd3 sourcen3 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
 Isource3p sourcep3 0 4m
 Isource3n sourcen3 0 0.25m
-Cwirep3 gp3 0 15f
-Cwired3 gd3 0 15f
+Cwirep3 gp3 0 20f
+Cwired3 gd3 0 20f
 
 * hsel steps through 0, 1, 2 and 3, twenty slots each
 * The select logic is small and static and needs a few nanoseconds at slow corners,
 * so each value is checked from the fourteenth slot on.
 
 * start state
+.option rshunt=1e10
 .ic v(xring.q0)={vdd} v(xring.qb0)=0 v(xring.q1)=0 v(xring.qb1)={vdd} v(xring.q2)=0 v(xring.qb2)={vdd} v(xring.q3)=0 v(xring.qb3)={vdd}
 
 .option method=gear reltol=1e-4
@@ -124,5 +126,41 @@ while c < 4
 end
 echo hold_errors = $&errors
 echo failures = $&failures
+
+* clock stopped high, then low, at DC
+let dcerrors = 0
+foreach level high low
+  if $level = high
+    alterparam clocklow={vdd}
+  else
+    alterparam clocklow=0
+  end
+  reset
+  op
+  let full = v(vdd)
+  let k = 0
+  while k < 4
+    let gp = v(gp$&k)
+    let gd = v(gd$&k)
+    echo clock $level path $&k gp $&gp gd $&gd
+    if k = 0
+      if gp < 0.9 * full
+        let dcerrors = dcerrors + 1
+      end
+      if gd > 0.1 * full
+        let dcerrors = dcerrors + 1
+      end
+    else
+      if gp > 0.1 * full
+        let dcerrors = dcerrors + 1
+      end
+      if gd < 0.9 * full
+        let dcerrors = dcerrors + 1
+      end
+    end
+    let k = k + 1
+  end
+end
+echo dc_hold_errors = $&dcerrors
 .endc
 .end

@@ -1,0 +1,49 @@
+#!/bin/sh
+# Run a timing block deck at one corner: run.sh DECK CORNER
+# CORNER is typ, slow_cold, slow_hot, fast_cold or typ_mismatch (ten seeds in the mismatch deck).
+set -e
+deck=$(realpath "$1")
+corner=$2
+root=$(realpath "$(dirname "$0")/../../..")
+models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+osdi=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
+
+# pick the corner
+seeds=0
+case $corner in
+  typ) mos=mos_tt; res=res_typ; vdd=1.20; temp=27 ;;
+  typ_mismatch) mos=mos_tt_mismatch; res=res_typ; vdd=1.20; temp=27; seeds=10 ;;
+  slow_cold) mos=mos_ss; res=res_wcs; vdd=1.08; temp=-40 ;;
+  slow_hot) mos=mos_ss; res=res_wcs; vdd=1.08; temp=85 ;;
+  fast_cold) mos=mos_ff; res=res_bcs; vdd=1.32; temp=-40 ;;
+  *) echo "run.sh: unknown corner $corner" >&2; exit 2 ;;
+esac
+
+# write the run folder
+name=$(basename "$deck" .sp)
+dir=$root/build/blocks/timing/$name.$corner
+mkdir -p "$dir"
+cat > "$dir/.spiceinit" <<INIT
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi $osdi/psp103.osdi
+osdi $osdi/psp103_nqs.osdi
+osdi $osdi/r3_cmc.osdi
+INIT
+{
+  head -n 1 "$deck"
+  echo "* $corner, $vdd V, $temp C"
+  echo ".lib $models/cornerMOSlv.lib $mos"
+  echo ".lib $models/cornerRES.lib $res"
+  echo ".temp $temp"
+  echo ".param vdd=$vdd"
+  echo ".csparam seeds=$seeds"
+  tail -n +2 "$deck" | sed "s|\.\./\.\./\.\./circuits/|$root/circuits/|"
+} > "$dir/run.sp"
+
+# run it
+echo "run.sh: $name at $corner in $dir"
+cd "$dir" && ngspice -b run.sp > run.log 2>&1 || { tail -n 20 run.log; exit 1; }
+grep -E "^[a-z_0-9]+ += " run.log || true
