@@ -7,10 +7,10 @@ XMrcvn clkn clk vss vss sg13_lv_nmos w=16u l=0.13u ng=5 m=1  $ clkn falls 25 ps 
 XMrcvp clkn clk vdd vdd sg13_lv_pmos w=32u l=0.13u ng=11 m=1  $ symmetric edges on clkn
 
 * mux line clocks
-* ckp is a pulse of about 100 ps at typ from each rising clock edge, and ckn its inverse one
+* ckp is a pulse of three gate delays from each rising clock edge, and ckn its inverse one
 * gate later, so that every handover is make-before-break. Only the ckp rise and the ckn fall
-* time the mux lines. The enable latches open when the pulse ends, early enough for the ring's
-* enables to settle a quarter slot before the next edge.
+* time the mux lines. The enable latches open when the pulse ends rather than at the falling
+* clock edge, which gives the ring's enables more time before the next edge.
 * hold forces ckp high and ckn low, which leaves each mux line to its static enable.
 XMhldn holdn hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ static, small
 XMhldp holdn hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ static, small

@@ -46,4 +46,4 @@ INIT
 # run it
 echo "run.sh: $name at $corner in $dir"
 cd "$dir" && ngspice -b run.sp > run.log 2>&1 || { tail -n 20 run.log; exit 1; }
-grep -E "^[a-z_0-9]+ += " run.log || true
+grep -a -E "^(n[234] |edge |line_|failures|hold_errors|dc_hold_errors|clock |hsel )" run.log || true

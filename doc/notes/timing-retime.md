@@ -4,7 +4,7 @@ Each path's pass line (gp) and dump line (gd) is now a static latch clocked from
 
 ## How it works
 
-The ring makes the two clock lines once for the four drivers. ckp is a pulse of about 100 ps at typ that rises one gate after each rising clock edge, and ckn is its inverse one gate later. Each line stage computes `line = ckp·en + ckn·line`, where en is the path's enable (a for gp, its inverse ab for gd). While ckp is high the line follows the enable. While ckn is high the line holds its own level through its feedback, so it is driven by its output inverter for the whole slot and no keeper is involved.
+The ring makes the two clock lines once for the four drivers. ckp is a pulse, three gate delays long, that rises two gates after each rising clock edge, and ckn is its inverse one gate later. Each line stage computes `line = ckp·en + ckn·line`, where en is the path's enable (a for gp, its inverse ab for gd). While ckp is high the line follows the enable. While ckn is high the line holds its own level through its feedback, so it is driven by its output inverter for the whole slot and no keeper is involved.
 
 | edge | fired by | stack |
 |---|---|---|
@@ -49,11 +49,14 @@ All figures are from the schematic, on the block deck `benches/blocks/timing/rin
 
 The output step at a handover is the feedthrough of the gate edges through the pass devices' gate-drain capacitance, a short doublet around the overlap, and no longer a dip of the line current.
 
-| signoff bench, schematic | typ | first cut, typ |
-|---|---|---|
-| func.error_lsb (worst mode) | 0.22 (N=2), 0.11 (N=3), 0.14 (N=4) | 0.34 |
-| func.fullscale_ma | 3.85 | 4.16 |
-| settle.error_lsb | 0.26 | 1.94 |
+| signoff bench, schematic | typ | slow_hot | first cut, typ and slow_hot |
+|---|---|---|---|
+| func.error_lsb, by mode | 0.22 (N=2), 0.11 (N=3), 0.14 (N=4) | 0.19 (N=2), 0.13 (N=3), 0.12 (N=4) | 0.34, 0.25 |
+| func.fullscale_ma | 3.85 | 3.68 | 4.16, 3.88 |
+| settle.error_lsb | 0.26 | see below | 1.94, 2.69 |
+| headroom margins, mux, switch, source (mV) | 351, 176, 346 | not run | 351, 176, 346 |
+
+The headroom bench holds the clock at vdd with hold high, so its unchanged margins show that the hold override works at DC.
 
 The full scale at typ fell from 4.16 to 3.85 mA. The static levels of the settle bench (470 MS/s) are the same as before within 1 %, so the difference is the pumping of the mux source node that lifted the full-rate levels by about 5 % in the first cut. The slow corners had 3.73 mA (slow_cold) with that lift, so the fullscale row may now miss there. The full-scale centring in elk_bias should be checked against the new levels.
 
@@ -70,10 +73,10 @@ The full scale at typ fell from 4.16 to 3.85 mA. The static levels of the settle
 | path current on (2 mA) | 0.98 to 2.07 | 0.93 to 1.34 |
 | path current off (2 mA) | 1.17 to 2.01 | 0.86 to 1.25 |
 
-The budget is 0.8 ps for each edge, so the spread is about half that of the first cut (2.2 to 3.9 ps) but still misses. Each edge passes four per-path stages, the line stage with 8 um devices (about 3.8 mV of threshold spread) and three inverters of 8, 20 and 48 um. The smaller two stages should dominate. The next step is to widen or lengthen the line stage and the first inverter, which costs clock-line load, and then to rerun the ten seeds.
+The systematic skew, from one nominal run of the same deck at each corner, is at most 0.06 ps at typ, 0.03 ps at fast_cold, 0.13 ps at slow_cold and 0.14 ps at slow_hot (ring deck), against 1 ps. The budget for the spread is 0.8 ps for each edge, so the spread is about half that of the first cut (2.2 to 3.9 ps) but still misses. Each edge passes four per-path stages, the line stage with 8 um devices (about 3.8 mV of threshold spread) and three inverters of 8, 20 and 48 um. The smaller two stages should dominate. The next step is to widen or lengthen the line stage and the first inverter, which costs clock-line load, and then to rerun the ten seeds.
 
 ## Open
 
-At slow_hot and N=4 the enables settle at the firing edge instead of a quarter slot ahead, so the line stages can sample a moving enable and the one-hot check of the block deck fails. The enables leave the ring one gate after qb, which itself moves 190 ps after the clock at slow_hot, and the enable latch opens only when the ckp pulse ends, about 300 ps after the clock. Both must move earlier. The next steps are to shorten the ckp pulse without losing the line capture (attempt 7 lost it), and to give each driver a latch for each polarity so that a and ab are one gate from the latch rather than two and three.
+At slow_hot and N=4 the enables settle at the firing edge instead of a quarter slot ahead, so the line stages can sample a moving enable and the one-hot check of the block deck fails. func at slow_hot still passes in every mode with no faults, but that is no margin, and the difference from the block deck was not traced. The enables leave the ring one gate after qb, which itself moves 190 ps after the clock at slow_hot, and the enable latch opens only when the ckp pulse ends, about 300 ps after the clock. Both must move earlier. The next steps are to shorten the ckp pulse without losing the line capture (attempt 7 lost it), and to give each driver a latch for each polarity so that a and ab are one gate from the latch rather than two and three.
 
 The circuit has 768 MOSFETs against about 660 in the first cut: 173 in the ring (139 before) and 54 in each driver (36 before).
