@@ -53,8 +53,10 @@ The output step at a handover is the feedthrough of the gate edges through the p
 |---|---|---|---|
 | func.error_lsb, by mode | 0.22 (N=2), 0.11 (N=3), 0.14 (N=4) | 0.19 (N=2), 0.13 (N=3), 0.12 (N=4) | 0.34, 0.25 |
 | func.fullscale_ma | 3.85 | 3.68 | 4.16, 3.88 |
-| settle.error_lsb | 0.26 | see below | 1.94, 2.69 |
+| settle.error_lsb | 0.26 | 0.57 | 1.94, 2.69 |
 | headroom margins, mux, switch, source (mV) | 351, 176, 346 | not run | 351, 176, 346 |
+
+settle at slow_hot misses by 0.07 LSB on path 0 (0.48 to 0.57 LSB over the paths). That bench still runs without the keep-alive sources that elk_path is getting, so the floating mux source node may account for the rest. This was not checked.
 
 The headroom bench holds the clock at vdd with hold high, so its unchanged margins show that the hold override works at DC.
 
