@@ -128,6 +128,7 @@ echo hold_errors = $&errors
 echo failures = $&failures
 
 * clock stopped high, then low, at DC
+setplot const
 let dcerrors = 0
 foreach level high low
   if $level = high
@@ -145,22 +146,23 @@ foreach level high low
     echo clock $level path $&k gp $&gp gd $&gd
     if k = 0
       if gp < 0.9 * full
-        let dcerrors = dcerrors + 1
+        let const.dcerrors = const.dcerrors + 1
       end
       if gd > 0.1 * full
-        let dcerrors = dcerrors + 1
+        let const.dcerrors = const.dcerrors + 1
       end
     else
       if gp > 0.1 * full
-        let dcerrors = dcerrors + 1
+        let const.dcerrors = const.dcerrors + 1
       end
       if gd < 0.9 * full
-        let dcerrors = dcerrors + 1
+        let const.dcerrors = const.dcerrors + 1
       end
     end
     let k = k + 1
   end
 end
+setplot const
 echo dc_hold_errors = $&dcerrors
 .endc
 .end

@@ -58,7 +58,7 @@ The output step at a handover is the feedthrough of the gate edges through the p
 
 settle at slow_hot misses by 0.07 LSB on path 0 (0.48 to 0.57 LSB over the paths). That bench still runs without the keep-alive sources that elk_path is getting, so the floating mux source node may account for the rest. This was not checked.
 
-The headroom bench holds the clock at vdd with hold high, so its unchanged margins show that the hold override works at DC.
+The headroom bench holds the clock at vdd with hold high, so its unchanged margins show that the hold override works at DC. The block deck muxdrv_hold (typ) steps hsel through 0 to 3 with the clock running and finds no error, and at DC with the clock stopped high and stopped low path 0 passes (gp 1.2 V, gd 0.07 uV) while the others dump.
 
 The full scale at typ fell from 4.16 to 3.85 mA. The static levels of the settle bench (470 MS/s) are the same as before within 1 %, so the difference is the pumping of the mux source node that lifted the full-rate levels by about 5 % in the first cut. The slow corners had 3.73 mA (slow_cold) with that lift, so the fullscale row may now miss there. The full-scale centring in elk_bias should be checked against the new levels.
 
