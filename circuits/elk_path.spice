@@ -44,6 +44,13 @@ XDUMPP vdd gd np vss sg13_lv_nmos w=140u l=0.13u ng=14 m=1 $ matches the pass de
 XPASSN outn gp nn vss sg13_lv_nmos w=140u l=0.13u ng=14 m=1 $ VGS 0.714 V at full scale, slow_cold
 XDUMPN vdd gd nn vss sg13_lv_nmos w=140u l=0.13u ng=14 m=1 $ matches the pass device, so nn holds at handover
 
+* cross-coupled copies of the pass devices, always off
+* The pass device's interleaved drain and source fingers couple np into outp and nn into outn
+* (16 fF extracted), and a dumped path's code step swings np and nn by 0.3 V late in the next
+* slot. An off copy on the opposite output makes that coupling common-mode.
+XNEUTP outn vss np vss sg13_lv_nmos w=140u l=0.13u ng=14 m=1 $ same fingers as XPASSP, gate held off
+XNEUTN outp vss nn vss sg13_lv_nmos w=140u l=0.13u ng=14 m=1 $ same fingers as XPASSN, gate held off
+
 * keep-alive sources
 * Each mux source node draws a few units even when its side carries no signal current, so
 * the gate edges cannot pump it. They sit in the dummy ring of the unit array.
