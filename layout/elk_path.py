@@ -274,24 +274,28 @@ for net, y in bus_y.items():
     hline(2, y, min(bus_span[net]) - 0.3, max(bus_span[net]) + 0.3)
     label(2, net, min(bus_span[net]), y)
 
-# mux, ABBA on each side, gates at the foot
+# mux, CABBAC on each side, gates at the foot
+# C is the off copy of the pass device, with its drain on the opposite output.
 print("elk_path: mux")
 half, half_activ, half_stripes, half_polys = device(MUX_HALF)
 HALF_W, HALF_H = half_activ.width(), half_activ.height()
-mux_width = 8 * HALF_W + 6 * HALF_GAP + SIDE_GAP
+ORDER = "CABBAC"
+side_width = len(ORDER) * HALF_W + (len(ORDER) - 1) * HALF_GAP
+mux_width = 2 * side_width + SIDE_GAP
 mux_left = (x0(0) + x0(9) + UNIT_LEN) / 2 - mux_width / 2
 mux_top = NN_Y - 4.0
 mux_y = mux_top - HALF_H
-L_OUT, L_VDD, L_GP, L_GD = mux_y - 1.5, mux_y - 2.3, mux_y - 3.1, mux_y - 3.9
+L_OUTP, L_OUTN, L_VDD, L_GP, L_GD, L_VSS = (mux_y - 1.5 - step * 0.8 for step in range(6))
 ptap(mux_left - 1.0, mux_top + 0.6, cell_right - 0.3, mux_top + 0.95)
-mux_stubs = {"vdd": [], "gp": [], "gd": []}
-for side, (net, out) in enumerate((("np", "outp"), ("nn", "outn"))):
-    side_left = mux_left + side * (4 * HALF_W + 3 * HALF_GAP + SIDE_GAP)
-    outs = []
-    for index, kind in enumerate("ABBA"):
+mux_stubs = {"outp": [], "outn": [], "vdd": [], "gp": [], "gd": [], "vss": []}
+for side, (net, out, other) in enumerate((("np", "outp", "outn"), ("nn", "outn", "outp"))):
+    side_left = mux_left + side * (side_width + SIDE_GAP)
+    gates = {"A": "gp", "B": "gd", "C": "vss"}
+    drains = {"A": out, "B": "vdd", "C": other}
+    for index, kind in enumerate(ORDER):
         left = side_left + index * (HALF_W + HALF_GAP)
-        # the second half of ABBA is mirrored, so both ends of each side match
-        mirrored = index >= 2
+        # the second half of the order is mirrored, so both ends of each side match
+        mirrored = index >= len(ORDER) // 2
         if mirrored:
             place = pya.DTrans(pya.DTrans.M90, left + half_activ.right, mux_y - half_activ.bottom)
             local = lambda x: left + half_activ.right - x
@@ -309,10 +313,10 @@ for side, (net, out) in enumerate((("np", "outp"), ("nn", "outn"))):
         gate_x = left + (HALF_W - 0.6 if mirrored else 0.6)
         drain_x = left + (0.6 if mirrored else HALF_W - 0.6)
         via(1, gate_x, mux_y - 0.365)
-        gate_net = "gp" if kind == "A" else "gd"
-        vline(2, gate_x, (L_GP if kind == "A" else L_GD) - 0.2, mux_y - 0.365)
-        via(2, gate_x, L_GP if kind == "A" else L_GD)
-        mux_stubs[gate_net].append(gate_x)
+        gate_level = {"gp": L_GP, "gd": L_GD, "vss": L_VSS}[gates[kind]]
+        vline(2, gate_x, gate_level - 0.2, mux_y - 0.365)
+        via(2, gate_x, gate_level)
+        mux_stubs[gates[kind]].append(gate_x)
 
         # two vias a stripe into the source strap and the drain strap
         for number, x in enumerate(xs):
@@ -321,21 +325,16 @@ for side, (net, out) in enumerate((("np", "outp"), ("nn", "outn"))):
             for dy in (0.145, 0.555):
                 via(1, x, low + dy)
         metal(2, left, mux_y + 0.3, left + HALF_W, mux_y + 1.1)
-        level = L_OUT if kind == "A" else L_VDD
-        vline(2, drain_x, level - 0.2, mux_y + 1.1)
-        via(2, drain_x, level)
-        (outs if kind == "A" else mux_stubs["vdd"]).append(drain_x)
-    side_right = side_left + 4 * HALF_W + 3 * HALF_GAP
+        drain_level = {"outp": L_OUTP, "outn": L_OUTN, "vdd": L_VDD}[drains[kind]]
+        vline(2, drain_x, drain_level - 0.2, mux_y + 1.1)
+        via(2, drain_x, drain_level)
+        mux_stubs[drains[kind]].append(drain_x)
+    side_right = side_left + side_width
     metal(2, side_left, mux_top - 1.1, side_right, mux_top - 0.3)
-
-    # output line of the side, to the pin edge beside the mux
-    drop = mux_left - 1.0 if side == 0 else mux_left + mux_width + 1.0
-    hline(3, L_OUT, min(outs + [drop]) - 0.2, max(outs + [drop]) + 0.2)
-    mux_stubs[out] = drop
 
     # common node from its bus down to the source strap
     if net == "nn":
-        x = side_left + 2 * HALF_W + 1.5 * HALF_GAP
+        x = side_left + side_width / 2
         vline(2, x, mux_top - 1.1, NN_Y)
     else:
         x = next(x for x in (side_left + 0.5 + step * 0.5 for step in range(int(side_right - side_left - 1) * 2))
@@ -350,12 +349,11 @@ for net, y in (("np", NP_Y), ("nn", NN_Y)):
     label(2, net, min(bus_span[net]), y)
 
 # mux lines to the pin edge
-bottom = L_GD - 1.5
-drops = {"outp": mux_stubs["outp"], "outn": mux_stubs["outn"], "vdd": mux_left - 2.0, "gp": mux_left - 3.0, "gd": mux_left + mux_width + 2.0}
-for net, y in (("vdd", L_VDD), ("gp", L_GP), ("gd", L_GD)):
+bottom = L_VSS - 1.5
+drops = {"outp": mux_left - 1.0, "outn": mux_left + mux_width + 1.0, "vdd": mux_left - 2.0, "gp": mux_left - 3.0, "gd": mux_left + mux_width + 2.0}
+for net, y in (("outp", L_OUTP), ("outn", L_OUTN), ("vdd", L_VDD), ("gp", L_GP), ("gd", L_GD)):
     xs = mux_stubs[net] + [drops[net]]
     hline(3, y, min(xs) - 0.2, max(xs) + 0.2)
-for net, y in (("outp", L_OUT), ("outn", L_OUT), ("vdd", L_VDD), ("gp", L_GP), ("gd", L_GD)):
     via(2, drops[net], y)
     vline(2, drops[net], bottom, y + 0.2, width=0.4)
 
@@ -377,6 +375,10 @@ for y in (switch_top + 1.375, mux_top + 0.775):
     for dx in (-0.25, 0.25):
         via(1, vss_x + dx, y)
 drops["vbn"], drops["vss"] = vbn_x, vss_x
+
+# gates of the off copies over to the vss trunk
+hline(3, L_VSS, min(mux_stubs["vss"]) - 0.2, vss_x + 0.2)
+via(2, vss_x, L_VSS)
 
 # pins along the foot
 for net, x in drops.items():
