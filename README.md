@@ -78,10 +78,12 @@ mode, the tones and the image of every channel centre.
 middle 8 by 8 of a 10 by 10 array, whose outer ring holds dummy units and the two keep-alive
 sources of each side. Each thermometer cell has two units in every quadrant, point-symmetric
 about the centre. The drain tracks run straight down the columns to one row of switch pairs in
-cell order, and the pass and dump devices of each side are interleaved ABBA below it. Every
-pin leaves on the bottom edge. The cell is 110.5 um by 81.5 um (9002 um2).
+cell order. Below it, each side's pass (A) and dump (B) devices are interleaved ABBA between the
+two halves of an always-off copy of the pass device (C) whose drain is on the opposite output, so
+that the coupling of np and nn through the pass device's fingers reaches both outputs alike.
+Every pin leaves on the bottom edge. The cell is 110.5 um by 83.1 um.
 
-Magic writes each finger as a device of its own, 382 in one path, which made every
+Magic writes each finger as a device of its own, 410 in one path, which made every
 whole-circuit transient about three times slower. `layout/merge_fingers.py` merges fingers on
 the same nets and of the same size into one instance with m, named as in the schematic, and
 keeps every extracted capacitance. Both configurations simulate that netlist, and signoff checks
@@ -90,13 +92,14 @@ from the same `make layout` run, against the estimates that the schematic carrie
 
 | net | extracted wire (fF) | schematic estimate (fF) |
 |---|---|---|
-| np, nn | 75.1, 78.4 | 20 |
-| outp, outn (one path) | 22.4, 21.6 | 10 |
+| np, nn | 93.7, 96.7 | 20 |
+| outp, outn (one path) | 48.4, 52.1 | 10 |
 | drain0, drain1, drain2 | 11.1, 16.5, 21.6 | 4, 6, 10 |
 | drain3 to drain9 | 35.3 to 38.5 | 18 |
 
 Most of the capacitance on np and nn sits between the Metal1 stripes inside the PCell fingers,
-which the estimates left out.
+which the estimates left out. About 16 fF of it couples np into outp and nn into outn through
+the pass device, and as much again into the opposite output through the off copy.
 
 ## Using it
 
