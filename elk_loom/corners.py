@@ -51,6 +51,16 @@ def run(corner):
     return done.returncode, text
 
 
+def logged(corner):
+    """Result of a crossing from its log, or a failure where no log was written."""
+    log = ROOT / "build/corners" / f"{corner['name']}.log"
+    if not log.exists():
+        return 1, f"corners: no log of {corner['name']}, the run did not finish"
+    text = log.read_text()
+    failed = "SIGNOFF ERROR" in text or not any(line.startswith("row ") for line in text.splitlines())
+    return (1 if failed else 0), text
+
+
 def section(corner, returncode, text):
     rows = [line for line in text.splitlines() if line.startswith("row ")]
     heading = (f"## {corner['name']}\n\n{corner['process']} transistors, {corner['vdd']:.2f} V, "
@@ -64,11 +74,16 @@ def section(corner, returncode, text):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--from-logs", action="store_true",
+                        help="write the report from the logs of an earlier run, without simulating")
     args = parser.parse_args(argv)
 
     corners = crossings()
-    with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(run, corners))
+    if args.from_logs:
+        results = [logged(corner) for corner in corners]
+    else:
+        with ThreadPoolExecutor(args.jobs) as pool:
+            results = list(pool.map(run, corners))
 
     table = ["| crossing | process | vdd (V) | temp (C) | passives | rows met | rows missed |",
              "|---|---|---|---|---|---|---|"]

@@ -30,3 +30,9 @@ def test_rows_are_copied_as_printed():
     line = "row headroom_mux, met on the schematic: 351 mV (at least 0)"
     text = corners.section(corner, 0, "noise\n" + line + "\n")
     assert line in text and "noise" not in text
+
+
+def test_a_crossing_without_a_log_is_a_failure(tmp_path, monkeypatch):
+    monkeypatch.setattr(corners, "ROOT", tmp_path)
+    returncode, text = corners.logged({"name": "nokit_crossing"})
+    assert returncode == 1 and "did not finish" in text

@@ -10,39 +10,59 @@ of the channel instead of being calibrated away.
 
 ```
  samples --> elk_demux (SystemVerilog) --code[4][10]--> elk_swdrv x10 per path --+
-       ^ frame, load[3:0]                                                         v
- clk --> elk_ring (TSPC one-hot ring, length from nsel) --phase--> elk_muxdrv --> elk_path x4 --> outp/outn
- nsel -----^        hold, hsel[1:0] -------------------------------^              ^            |
- iref --> elk_bias (replica stack) ------------------ vbn ------------------------+   elk_load (2 x rppd 50 ohm)
+       ^ frame, load[3:0]                                                        v
+ clk --> elk_ring (TSPC ring, ckp/ckn) --enables--> elk_muxdrv (retimed) --> elk_path x4 --> outp/outn
+ nsel -----^        hold, hsel[1:0] --------------------^                        ^             |
+ iref --> elk_bias (replica stack) --- vbn --------------------------------------+  elk_load (2 x rppd 50 ohm)
 ```
 
 ## Results
 
-Every figure below comes from the schematic: no layout is drawn yet, and the numpy model is not
-built yet. All of them come from one run of `.ci/run` in a fresh clone, whose
-`signoff run signoff/elk_loom.toml` ended in SIGNOFF OPEN. Rows marked open stand in
-`signoff/pending` with their reason. The nominal interleaving tones are printed by the tone runs
-that judge the harmonic row, and no row judges them alone.
+Every figure in the first table comes from one clean-clone run of `.ci/run` (empty HOME, 8
+cores). Its `signoff run` of signoff/elk_path.toml ended in SIGNOFF PASS. That of
+signoff/elk_loom.toml had every spec row either met or listed, but ended in SIGNOFF FAIL because
+the planted circuit fault was not caught at fast_cold (see `signoff/pending`, where it is now
+listed as a miss). The paths are the drawn elk_path, extracted by Magic with its fingers merged,
+and every other block is its schematic. Rows marked open stand in `signoff/pending`.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|
-| INL, worst path, 20 mismatch samples (LSB) | 0.5 | 0.136 | | | | met |
-| DNL, worst path, 20 mismatch samples (LSB) | 0.4 | 0.127 | | | | met |
-| mux margin (mV) | 0 or more | 351 | 431 | 357 | 349 | met |
-| switch margin (mV) | 0 or more | 176 | 156 | 179 | 172 | met |
-| source margin (mV) | 0 or more | 346 | 204 | 183 | 504 | met |
-| function, worst slot-end error in every mode (LSB) | 1 | 0.34 | 0.25 | 0.25 | 0.42 | met |
-| full-scale current, worst mode (mA) | 3.6 to 4.4 | 4.16 | 3.73 | 3.88 | 4.38 | met |
-| settling error at the slot end, N=4 (LSB) | 0.5 | 1.94 | 2.12 | 2.69 | 1.52 | open |
-| largest interleaving tone, 850 MHz, nominal (dBc) | -40 | -55.2 | -47.2 | -50.0 | -58.6 | printed |
-| largest interleaving tone, 850 MHz, 5 mismatch samples (dBc) | -40 | -46.2 to -38.5 | | | | open |
-| largest harmonic spur, 850 MHz (dBc) | -38 | -43.9 | -42.2 | -43.2 | -44.3 | met |
-| supply current, N=4 (mA) | 40 | 20.2 | | | | met |
+| INL, worst path, 20 mismatch samples (LSB) | 0.5 | 0.149 | | | | met |
+| DNL, worst path, 20 mismatch samples (LSB) | 0.4 | 0.139 | | | | met |
+| mux margin (mV) | 0 or more | 346 | 425 | 352 | 344 | met |
+| switch margin (mV) | 0 or more | 129 | 112 | 126 | 132 | met |
+| source margin (mV) | 0 or more | 230 | 92 | 59 | 393 | met |
+| settle, worst slot end, N=4 (LSB) | 0.5 | 0.490 | 0.252 | 0.220 | 0.181 | met |
+| settle_extracted, elk_path configuration (LSB) | 0.5 | 0.490 | 0.252 | 0.220 | 0.181 | met |
+| function, worst slot-end error in every mode (LSB) | 1 | 0.104 | 0.152 | 0.131 | 0.087 | met |
+| full-scale current, worst mode (mA) | 3.6 to 4.4 | 4.08 | 3.87 | 3.93 | 4.31 | met |
+| largest interleaving tone, 850 MHz, 5 mismatch samples (dBc) | -40 | -52.30 to -46.97 | | | | met |
+| distance of that tone from the channel edge (MHz) | 0 or more | 87 | | | | met |
+| largest harmonic spur, 850 MHz (dBc) | -38 | -44.11 | -42.43 | -42.39 | -44.68 | met |
+| supply current, N=4 (mA) | 40 | 25.7 | | | | met |
+| elk_path DRC errors, LVS | 0, match | 0, match | | | | met |
 
-The ideal codes of the tone record have their own largest spur at -45.6 dBc, which the tone bench
-prints beside the harmonic figure. The interleaving tones lie 87 MHz outside the 850 MHz channel.
-The model rows (666 and 474 MHz tones, in-channel SNDR, agreement with the transistors), the logic
-bench, the reset test and the flow of elk_demux are not built yet.
+The nominal interleaving tone at 850 MHz reads -55.52 dBc at typ, -52.09 at slow_cold and -53.86 at
+slow_hot, and lies 87 MHz outside the channel. The ideal codes of the tone record have their own
+largest spur at -45.61 dBc, which the tone bench prints beside the harmonic figure. The model
+rows (666 and 474 MHz tones, in-channel SNDR, agreement with the transistors), the logic bench,
+the reset test and the flow of elk_demux are not built yet.
+
+The settle row at typ reads 0.490 LSB on the extracted path and 0.566 LSB on the schematic (a
+`signoff sim --schematic` run of the same design at typ, without any wire load), because the off
+copies of the pass devices cancel coupling that only the extracted fingers carry. The block
+decks of the timing give, on the schematic: mux gate edges 20-80 in 22.0 ps at typ and 33.1 ps at
+slow_hot (budget 35 ps), systematic skew of the worst line edge 0.03 to 0.14 ps across the
+corners (budget 1 ps), and a 1-sigma spread of each line edge over ten seeds at typ of 0.9 to
+2.8 ps against the clock and 0.8 to 1.7 ps against the four-path mean (budget 0.8 ps, missed,
+listed in `signoff/pending`). The crossed corners are in `doc/corners.md`.
+
+The clean-clone run took 4348 s of wall time and 294 CPU-minutes (user time, from `time`; the
+run's own CPU print read zero and is mended), against the aim of 30 minutes and 200 CPU-minutes.
+Other simulations shared the 8 cores during that run, so the wall time is longer than the run
+alone would take. Wall time of each run there: tone 17.5 to 26.2 minutes (9 runs), func 15.6 to
+19.1 (4), settle 11.8 to 15.5 (4) and 6.7 to 9.2 in the elk_path configuration (4), linearity 1.5
+to 4.8 (20 samples), headroom 0.6 to 1.2 (4).
 
 ## Frequency plan
 
