@@ -9,7 +9,10 @@ part of the node capacitance by four, and the replica switch in elk_bias follows
 pass and dump devices stay at w=140u ng=14.
 
 The smaller switch lowers each unit's VDS by about 105 mV, so the full scale fell by about 2 %.
-The replica units were narrowed from 17.5 um to 17 um to centre it again.
+The replica units were narrowed from 17.5 um to 17 um to centre it again. func (whole circuit,
+schematic) now gives a full scale of 3.77 mA at slow_cold, 3.86 mA at slow_hot, 3.96 mA at typ
+and 4.17 mA at fast_cold, and no longer grows with the clock by more than 0.6 %. Its worst
+slot-end error is 0.18 to 0.27 LSB at the four corners.
 
 ## Headroom
 
@@ -37,10 +40,14 @@ at fast_cold.
 |---|---|---|---|
 | settle, whole circuit, schematic (LSB) | typ | 1.94 | 0.115 |
 | settle, whole circuit, schematic (LSB) | slow_hot | 2.69 | 0.601 |
+| settle, whole circuit, schematic (LSB) | slow_cold | 2.12 | 0.457 |
+| settle, whole circuit, schematic (LSB) | fast_cold | 1.52 | 0.388 |
 | path_pump, block, clean gate edges (LSB) | typ | 0.065 | 0.004 |
 | path_pump, block, clean gate edges (LSB) | slow_hot | 0.136 | 0.010 |
 | path_pump, np and nn off their static level at 0.8 of the slot (mV) | slow_hot | 55 | 0.18 |
+| path_settle, pass-on settling (ps) | typ | 233 | 151 |
 | path_settle, pass-on settling (ps) | slow_hot | 237 | 155 |
+| path_settle, code-step settling (ps) | typ | 623 | 247 |
 | path_settle, code-step settling (ps) | slow_hot | 759 | 301 |
 | path_settle, lower switch gate at the crossing (V) | slow_hot | 0.98 | 1.02 |
 
