@@ -11,8 +11,8 @@ pass and dump devices stay at w=140u ng=14.
 The smaller switch lowers each unit's VDS by about 105 mV, so the full scale fell by about 2 %.
 The replica units were narrowed from 17.5 um to 17 um to centre it again. func (whole circuit,
 schematic) now gives a full scale of 3.77 mA at slow_cold, 3.86 mA at slow_hot, 3.96 mA at typ
-and 4.17 mA at fast_cold, and grows by at most 1.1 % from 1220 to 1880 MS/s (5 % in the first cut). Its worst
-slot-end error is 0.18 to 0.27 LSB at the four corners.
+and 4.17 mA at fast_cold. It grows by at most 1.1 % from 1220 to 1880 MS/s, against about 3 % in
+the first cut. Its worst slot-end error is 0.18 to 0.27 LSB at the four corners.
 
 ## Headroom
 
