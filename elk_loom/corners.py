@@ -38,6 +38,15 @@ def crossings():
     return [c for c in corners if c["name"] not in locked]
 
 
+def row_lines(text):
+    return [line for line in text.splitlines() if line.startswith("row ")]
+
+
+def outcome(text):
+    """1 when signoff could not judge the crossing at all, 0 when it printed its rows."""
+    return 1 if "SIGNOFF ERROR" in text or not row_lines(text) else 0
+
+
 def run(corner):
     out = ROOT / "build/corners" / corner["name"]
     command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner["name"],
@@ -48,7 +57,7 @@ def run(corner):
     (ROOT / "build/corners").mkdir(parents=True, exist_ok=True)
     (ROOT / "build/corners" / f"{corner['name']}.log").write_text(text)
     print(f"corners: {corner['name']} ended with exit {done.returncode}", flush=True)
-    return done.returncode, text
+    return outcome(text), text
 
 
 def logged(corner):
@@ -57,12 +66,11 @@ def logged(corner):
     if not log.exists():
         return 1, f"corners: no log of {corner['name']}, the run did not finish"
     text = log.read_text()
-    failed = "SIGNOFF ERROR" in text or not any(line.startswith("row ") for line in text.splitlines())
-    return (1 if failed else 0), text
+    return outcome(text), text
 
 
 def section(corner, returncode, text):
-    rows = [line for line in text.splitlines() if line.startswith("row ")]
+    rows = row_lines(text)
     heading = (f"## {corner['name']}\n\n{corner['process']} transistors, {corner['vdd']:.2f} V, "
                f"{corner['temp']} C, passives {corner.get('res', 'typ')}\n\n")
     if returncode != 0 or not rows:
@@ -90,7 +98,7 @@ def main(argv=None):
     sections = []
     failed = 0
     for corner, (returncode, text) in zip(corners, results):
-        rows = [line for line in text.splitlines() if line.startswith("row ")]
+        rows = row_lines(text)
         met = sum(1 for line in rows if ", met" in line.split(":")[0])
         missed = len(rows) - met
         failed += missed + (returncode != 0 or not rows)
