@@ -6,7 +6,7 @@ import sys
 from collections import OrderedDict
 from pathlib import Path
 
-# Magic writes every finger as a device of its own, about 310 a path, which made each
+# Magic writes every finger as a device of its own, about 400 a path, which made each
 # whole-circuit transient three times slower. Fingers with the same nets and size become one
 # instance with m, as the schematic has them, so the kit draws one mismatch value for each
 # cell exactly as it does for the schematic. Wires and their capacitance are kept as they are.
