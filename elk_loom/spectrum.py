@@ -75,7 +75,7 @@ def _fit_delay(y_spectrum, z_spectrum, freqs, centre_bin, band):
     return gain, tau
 
 
-def analyse(output, codes, fs_mhz, paths, centre_bin, points_per_slot):
+def analyse(output, codes, fs_mhz, paths, centre_bin, points_per_slot, max_order=None):
     """Spurs of a coherent record: interleaving tones from the error record,
     harmonics from the output itself."""
     y = np.asarray(output, dtype=float)
@@ -106,7 +106,7 @@ def analyse(output, codes, fs_mhz, paths, centre_bin, points_per_slot):
     def dbc(value, reference):
         return 20 * np.log10(max(abs(value), 1e-30) / reference)
 
-    labels = _bin_labels(slots, centre_bin, paths)
+    labels = _bin_labels(slots, centre_bin, paths, max_order)
     spurs = []
     for b in band:
         label = labels.get(b, "harmonic")
@@ -133,11 +133,17 @@ def analyse(output, codes, fs_mhz, paths, centre_bin, points_per_slot):
         "interleave_clearance_mhz": plan.clearance_mhz(centre_mhz, tones),
         "harmonic_dbc": max(s.level_dbc for s in harmonics),
         "ideal_harmonic_dbc": max(ideal_harmonics),
+        "freqs": freqs,
+        "spectrum": spectrum_y,
+        "error": error,
     }
 
 
-def print_spurs(result, out=print):
+def print_spurs(result, out=print, floor_dbc=None):
+    """Every spur, or with a floor those above it and every interleaving tone."""
     out(f"{'bin':>4} {'MHz':>8} {'dBc':>8}  label")
-    for s in sorted(result["spurs"] + [result["image"]], key=lambda s: s.bin):
+    listed = [s for s in result["spurs"] + [result["image"]]
+              if floor_dbc is None or s.from_error or s.level_dbc > floor_dbc]
+    for s in sorted(listed, key=lambda s: s.bin):
         source = " (error record)" if s.from_error else ""
         out(f"{s.bin:4d} {s.freq_mhz:8.1f} {s.level_dbc:8.2f}  {s.label}{source}")

@@ -2,13 +2,12 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import patterns, plan, slots, spectrum
+from . import characterise, model, ngspice, patterns, plan, slots, spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 POINTS = 16
@@ -16,16 +15,7 @@ SLOTS = 188
 CENTRE_BIN = 85
 LEAD_SLOTS = 16
 RESET_NS = 4.0
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set numdgt=10
-osdi {kit}/libs.tech/ngspice/osdi/psp103.osdi
-osdi {kit}/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi {kit}/libs.tech/ngspice/osdi/r3_cmc.osdi
-osdi {kit}/libs.tech/ngspice/osdi/mosvar.osdi
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
+GAIN_AGREEMENT = 0.03
 
 RECORD = " ".join(["out", "gp0", "gp1", "gp2", "gp3", "frame", "rst", "vsup", "idd"])
 
@@ -65,20 +55,6 @@ wrdata tone.dat {RECORD}
 """
 
 
-def run_ngspice(folder, text):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    (folder / ".spiceinit").write_text(SPICEINIT.format(kit=kit, root=ROOT))
-    (folder / "tone.sp").write_text(text)
-    print(f"running ngspice in {folder}", flush=True)
-    with (folder / "tone.log").open("w") as log:
-        done = subprocess.run(["ngspice", "-b", "tone.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT)
-    log_text = (folder / "tone.log").read_text()
-    if done.returncode != 0 or "Error" in log_text or "too small" in log_text:
-        print(log_text[-3000:])
-        raise RuntimeError(f"ngspice failed, see {folder / 'tone.log'}")
-
-
 def record_window(record, fs_mhz, paths, sequence):
     """The output at POINTS a slot over SLOTS slots, and the codes they play."""
     period = 1e-6 / fs_mhz
@@ -114,7 +90,7 @@ def main(argv=None):
     netlist = os.environ["SIGNOFF_NETLIST"]
     period_ns = 1e3 / fs_mhz
     stop_ns = RESET_NS + (SLOTS + LEAD_SLOTS) * period_ns
-    run_ngspice(folder, deck(header, netlist, fs_mhz, stop_ns))
+    ngspice.run(folder, "tone", deck(header, netlist, fs_mhz, stop_ns))
 
     print("reading the record")
     record = slots.read_record(folder / "tone.dat")
@@ -128,6 +104,24 @@ def main(argv=None):
     print(f"harmonic_dbc = {result['harmonic_dbc']:.2f}")
     print(f"ideal_harmonic_dbc = {result['ideal_harmonic_dbc']:.2f}")
     print(f"idd_ma = {idd * 1e3:.3f}")
+
+    # Model on the same codes and seed, where its row compares them
+    if os.environ.get("SIGNOFF_CORNER", "typ") != "typ":
+        print(f"no model at {os.environ['SIGNOFF_CORNER']}: its agreement is judged at typ alone")
+        return 0
+    dac = characterise.run(folder / "model", header, netlist, modes=[(paths, fs_mhz)])
+    levels = dac.levels()
+    model_gain = float(np.mean(levels[:, -1] - levels[:, 0])) / (len(levels[0]) - 1)
+    print(f"model_gain_mv_per_code = {model_gain * 1e3:.4f}")
+    if abs(model_gain / result["gain"] - 1) > GAIN_AGREEMENT:
+        raise SystemExit("the characterised paths and the tone record differ in full scale: "
+                         "not the same netlist or seed")
+    model_result = spectrum.analyse(model.record(dac, codes, paths, fs_mhz, POINTS), codes, fs_mhz,
+                                    paths, CENTRE_BIN, POINTS)
+    print("model spurs on the same codes")
+    spectrum.print_spurs(model_result)
+    print(f"model_interleave_dbc = {model_result['interleave_dbc']:.2f}")
+    print(f"agreement_db = {model_result['interleave_dbc'] - result['interleave_dbc']:.2f}")
 
 
 if __name__ == "__main__":

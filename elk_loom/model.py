@@ -1,0 +1,174 @@
+"""Behavioural model of the interleaved DAC"""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import plan, spectrum
+
+BITS = 6
+CELLS = 10
+PATHS = 4
+POINTS = 16
+CHANNEL_MHZ = plan.CHANNEL_WIDTH_MHZ
+LEVEL_DB = -1.0
+
+# half-steps of a pass window: pass line up, dump line down, then dump up, pass down
+EDGE_NAMES = ("gp_rise", "gd_fall", "gd_rise", "gp_fall")
+EDGE_WEIGHTS = np.array([0.5, 0.5, -0.5, -0.5])
+
+
+def cell_bits(code):
+    """Cells switched to the set side: three binary, then seven thermometer."""
+    code = int(code)
+    return np.array([(code >> b) & 1 for b in range(3)] + [int((code >> 3) > j) for j in range(7)])
+
+
+BIT_TABLE = np.array([cell_bits(c) for c in range(1 << BITS)], dtype=float)
+
+
+@dataclass
+class Model:
+    """One DAC at one corner and seed.
+
+    cells_a[k, j]  current of cell j of path k (A)
+    offset_v[k]    output of path k not carried by its cells (V)
+    polarity       +1 when a set cell raises v(outp) - v(outn)
+    r_empty, r_full  resistance of one output side with no and with full-scale current (ohm)
+    tau_s          output time constant (s)
+    edges_s[N][k]  gp rise, gd fall, gd rise and gp fall of path k after its clock edge (s)
+    noise_freq_hz, noise_v2_hz  output noise density (V^2/Hz), an estimate from .noise
+    """
+    cells_a: np.ndarray
+    offset_v: np.ndarray
+    polarity: float = 1.0
+    r_empty: float = 25.0
+    r_full: float = 25.0
+    tau_s: float = 0.0
+    edges_s: dict = field(default_factory=dict)
+    noise_freq_hz: np.ndarray = field(default_factory=lambda: np.array([0.0, 1e12]))
+    noise_v2_hz: np.ndarray = field(default_factory=lambda: np.zeros(2))
+    bits: int = BITS
+
+    def side_resistance(self, current):
+        """Load of one side, its conductance moving with the current that the side carries."""
+        full_scale = np.sum(self.cells_a, axis=-1, keepdims=True)
+        share = current / full_scale
+        conductance = 1 / self.r_empty + share * (1 / self.r_full - 1 / self.r_empty)
+        return 1 / conductance
+
+    def levels(self):
+        """Output of every path at every code (V), shape (paths, codes)."""
+        set_current = BIT_TABLE @ self.cells_a.T                      # (codes, paths)
+        clear_current = np.sum(self.cells_a, axis=1) - set_current
+        drop_set = self.side_resistance(set_current.T) * set_current.T
+        drop_clear = self.side_resistance(clear_current.T) * clear_current.T
+        return self.polarity * (drop_set - drop_clear) + self.offset_v[:, None]
+
+    def noise_density(self, freq_hz):
+        return float(np.interp(freq_hz, self.noise_freq_hz, self.noise_v2_hz))
+
+
+def ideal(bits=BITS, paths=PATHS, fs_list=plan.MODES, unit_a=4e-3 / 63):
+    """A DAC with no error: equal units, one polarity, edges on the clock."""
+    weights = np.array([1, 2, 4] + [8] * 7, dtype=float)
+    cells = np.tile(weights * unit_a, (PATHS, 1))
+
+    # coarser DAC: the lowest binary cells are left out
+    cells[:, :BITS - bits] = 0.0
+    model = Model(cells_a=cells, offset_v=np.zeros(PATHS), bits=bits)
+    for n, _ in fs_list:
+        model.edges_s[n] = np.zeros((PATHS, 4))
+    return model
+
+
+def step_response(time, tau):
+    if tau <= 0:
+        return (time > 0).astype(float)
+    return np.where(time > 0, -np.expm1(-np.maximum(time, 0) / tau), 0.0)
+
+
+def record(model, codes, paths, fs_mhz, points=POINTS):
+    """Output at points a slot, each slot n played by path n mod paths.
+
+    Each slot's level switches in and out in four half-steps at its lines'
+    crossings, through the output pole. The record is periodic."""
+    codes = np.asarray(codes, dtype=int)
+    slots = len(codes)
+    period = 1e-6 / fs_mhz
+    edges = model.edges_s[paths]
+    reach = paths * period
+    if np.any(np.abs(edges) + 10 * model.tau_s > reach):
+        raise ValueError("an edge lies a frame or more from its clock edge")
+
+    path_of_slot = np.arange(slots) % paths
+    levels = model.levels()[path_of_slot, codes]
+    delays = edges[path_of_slot] + np.array([0, 0, period, period])      # (slots, 4)
+
+    # Sample times around each slot, a frame either side
+    offsets = np.arange(-paths * points, (paths + 1) * points)
+    local = (offsets + 0.5) * period / points
+    steps = step_response(local[None, None, :] - delays[:, :, None], model.tau_s)
+    shape = np.einsum("e,sel->sl", EDGE_WEIGHTS, steps)
+    output = np.zeros(slots * points)
+    index = (np.arange(slots)[:, None] * points + offsets[None, :]) % (slots * points)
+    np.add.at(output, index, levels[:, None] * shape)
+    return output
+
+
+def tone_codes(slots, cycles, level_db=LEVEL_DB, phase=0.0, bits=BITS):
+    """A coherent sine of six-bit codes."""
+    full = (1 << BITS) - 1
+    amplitude = full / 2 * 10 ** (level_db / 20)
+    n = np.arange(slots)
+    return np.round(full / 2 + amplitude * np.sin(2 * np.pi * cycles * n / slots + phase)).astype(int)
+
+
+def coherent_bin(centre_mhz, fs_mhz, slots):
+    """The bin nearest the centre that shares no factor with the record."""
+    target = centre_mhz * slots / fs_mhz
+    for distance in range(slots):
+        for candidate in (int(np.floor(target)) - distance, int(np.ceil(target)) + distance):
+            if 0 < candidate < slots // 2 and np.gcd(candidate, slots) == 1:
+                return candidate
+    raise ValueError(f"no coherent bin near {centre_mhz} MHz")
+
+
+def zoh_transfer(freq_mhz, fs_mhz, points=POINTS):
+    """Zero-order hold of one slot, as the record samples it."""
+    x = np.pi * freq_mhz / (fs_mhz * points)
+    return abs(np.sin(points * x) / (points * np.sin(x)))
+
+
+def in_channel(model, result, centre_bin, slots, fs_mhz, points=POINTS):
+    """SNDR in the channel around the carrier, and its parts (V^2).
+
+    error: the DAC's own error in the channel, from the error record
+    quantisation: the codes' quantisation noise taken as white, through the hold
+    noise: the thermal noise density at the carrier over the channel"""
+    freqs = result["freqs"]
+    centre_mhz = freqs[centre_bin]
+    inside = np.abs(freqs - centre_mhz) <= CHANNEL_MHZ / 2
+    inside[centre_bin] = False
+    error = float(np.sum(2 * np.abs(result["error"][inside]) ** 2))
+    signal = float(2 * abs(result["spectrum"][centre_bin]) ** 2)
+    step = float(1 << (BITS - model.bits))
+    share = CHANNEL_MHZ / (fs_mhz / 2)
+    quantisation = (result["gain"] * step) ** 2 / 12 * share * zoh_transfer(centre_mhz, fs_mhz, points) ** 2
+    noise = model.noise_density(centre_mhz * 1e6) * CHANNEL_MHZ * 1e6
+    return {
+        "sndr_db": 10 * np.log10(signal / (error + quantisation + noise)),
+        "signal": signal, "error": error, "quantisation": quantisation, "noise": noise,
+    }
+
+
+def channel(model, centre_mhz, slots=6144, points=POINTS):
+    """Spurs and in-channel SNDR of a -1 dBFS tone at one channel centre."""
+    paths, fs_mhz = plan.mode_for(centre_mhz)
+    centre_bin = coherent_bin(centre_mhz, fs_mhz, slots)
+    codes = tone_codes(slots, centre_bin)
+    output = record(model, codes, paths, fs_mhz, points)
+    result = spectrum.analyse(output, codes, fs_mhz, paths, centre_bin, points, max_order=64)
+    result.update(in_channel(model, result, centre_bin, slots, fs_mhz, points))
+    result.update(paths=paths, fs_mhz=fs_mhz, centre_mhz=centre_mhz)
+    return result

@@ -1,0 +1,115 @@
+"""Behavioural model and its in-channel SNDR"""
+
+import numpy as np
+import pytest
+
+from elk_loom import model, spectrum
+
+FS4 = 1880.0
+
+
+def gain_tone_dbc(epsilon, paths, freq_mhz, centre_mhz, fs_mhz):
+    """Tone of one path's gain error against the carrier, both through the hold."""
+    ratio = model.zoh_transfer(freq_mhz, fs_mhz) / model.zoh_transfer(centre_mhz, fs_mhz)
+    return 20 * np.log10(epsilon / paths * ratio)
+
+
+def gain_timing(result):
+    return [s for s in result["spurs"] if s.label == "gain/timing"]
+
+
+@pytest.mark.parametrize("centre, expected", [(474.0, 57.0), (666.0, 58.1), (850.0, 58.8)])
+def test_ideal_six_bits_gives_white_quantisation(centre, expected):
+    print(f"ideal six-bit DAC at {centre:g} MHz")
+    result = model.channel(model.ideal(), centre)
+    assert result["interleave_dbc"] < -150
+    assert result["sndr_db"] == pytest.approx(expected, abs=0.2)
+
+
+@pytest.mark.parametrize("centre", [474.0, 666.0, 850.0])
+def test_five_bits_loses_six_db(centre):
+    print(f"ideal five-bit DAC at {centre:g} MHz")
+    six = model.channel(model.ideal(), centre)["sndr_db"]
+    five = model.channel(model.ideal(bits=5), centre)["sndr_db"]
+    assert 5.5 < six - five < 7.0
+
+
+def test_gain_error_on_one_path_gives_formula_tone():
+    print("1 % gain error on path 2 at 850 MHz")
+    dac = model.ideal()
+    dac.cells_a[2] *= 1.01
+    result = model.channel(dac, 850.0)
+    tones = gain_timing(result)
+    assert len(tones) == 3
+    for tone in tones:
+        expected = gain_tone_dbc(0.01, 4, tone.freq_mhz, result["freqs"][np.argmax(np.abs(result["spectrum"]))], FS4)
+        assert tone.level_dbc == pytest.approx(expected, abs=0.5)
+
+
+def test_pulse_width_error_gives_gain_tone():
+    # A window wider by w on both ends carries w/T more charge a slot, which
+    # the sampled record sees as a gain error of w/T on that path, shaped by
+    # where in the slot the extra charge lies.
+    print("pass window of path 1 wider by 4 ps, 850 MHz")
+    width = 4e-12
+    dac = model.ideal()
+    # a pole slow against the record's 16 points a slot, so that it samples the shift
+    dac.tau_s = 30e-12
+    dac.edges_s[4][1] += np.array([-width / 2, -width / 2, width / 2, width / 2])
+    result = model.channel(dac, 850.0)
+    period = 1e-6 / FS4
+    centre = result["freqs"][np.argmax(np.abs(result["spectrum"]))]
+    for tone in gain_timing(result):
+        shape = abs(np.cos(np.pi * tone.freq_mhz / FS4)) / model.zoh_transfer(tone.freq_mhz, FS4)
+        expected = gain_tone_dbc(width / period, 4, tone.freq_mhz, centre, FS4) + 20 * np.log10(shape)
+        assert tone.level_dbc == pytest.approx(expected, abs=0.5)
+    assert result["interleave_dbc"] > -60
+
+
+def test_skew_gives_timing_tone():
+    print("path 3 late by 2 ps, 850 MHz")
+    shift = 2e-12
+    dac = model.ideal()
+    # a pole slow against the record's 16 points a slot, so that it samples the shift
+    dac.tau_s = 30e-12
+    dac.edges_s[4][3] += shift
+    result = model.channel(dac, 850.0)
+    centre = result["freqs"][np.argmax(np.abs(result["spectrum"]))]
+    for tone in gain_timing(result):
+        ratio = 2 * abs(np.sin(np.pi * tone.freq_mhz * 1e6 * shift)) / 4
+        expected = 20 * np.log10(ratio * model.zoh_transfer(tone.freq_mhz, FS4) / model.zoh_transfer(centre, FS4))
+        assert tone.level_dbc == pytest.approx(expected, abs=1.0)
+
+
+@pytest.mark.parametrize("worse", [0, 3])
+def test_worst_channel_is_the_lowest_sndr(worse):
+    print(f"offset on path {worse}")
+    dac = model.ideal()
+    dac.offset_v[worse] = 0.02
+    result = model.channel(dac, 850.0)
+    offsets = [s.level_dbc for s in result["spurs"] if s.label == "offset"]
+    assert result["interleave_dbc"] == pytest.approx(max(offsets))
+
+
+def test_noise_lowers_sndr():
+    print("thermal noise at the quantisation level")
+    dac = model.ideal()
+    quiet = model.channel(dac, 666.0)
+    dac.noise_v2_hz = np.full(2, quiet["quantisation"] / (model.CHANNEL_MHZ * 1e6))
+    noisy = model.channel(dac, 666.0)
+    assert quiet["sndr_db"] - noisy["sndr_db"] == pytest.approx(10 * np.log10(2), abs=0.01)
+
+
+def test_levels_follow_the_cells():
+    dac = model.ideal()
+    levels = dac.levels()
+    lsb = 2 * 4e-3 / 63 * 25.0
+    assert np.allclose(np.diff(levels, axis=1), lsb)
+    assert levels[0, 0] == pytest.approx(-4e-3 * 25.0)
+
+
+def test_edge_out_of_reach_fails():
+    dac = model.ideal()
+    dac.edges_s[4][0, 3] = 2.2e-9
+    with pytest.raises(ValueError):
+        model.record(dac, [1, 2, 3, 4], 4, FS4)
