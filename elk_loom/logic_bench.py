@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "elk_demux.sv"
 REPLAY = ROOT / "benches" / "logic" / "elk_demux_replay.sv"
 TOP = "elk_demux_replay"
-SEED = 20250611
+SEED = 17
 QUARTERS = 4
 
 # nsel, frames, and how the mode is entered
@@ -71,7 +71,7 @@ class Ring:
 
 
 def schedule(plan, seed):
-    # Give each change of nsel and of rst_n a quarter tick off the clock edges
+    # Place every change of nsel and rst_n a quarter slot away from the clock edges
     rng = random.Random(seed)
     nsel_at = {}
     rst_at = {1: 0}
@@ -104,13 +104,11 @@ def stimulus(plan=PLAN, seed=SEED):
     steps = [Step(0, rst_n, nsel, frame, load, tuple(samples))]
     rose = None
 
+    # Start the ring with two tokens at the first clock edge
     for tick in range(1, end + QUARTERS):
         phase = tick % QUARTERS
-        if phase == 0 and tick >= QUARTERS:
-            if tick == QUARTERS:
-                ring = Ring()
-            else:
-                ring.clock(nsel)
+        if phase == 0 and tick > QUARTERS:
+            ring.clock(nsel)
         nsel = nsel_at.get(tick, nsel)
         rst_n = rst_at.get(tick, rst_n)
 
@@ -142,23 +140,28 @@ def reset_stimulus(nsel, seed):
     frame, load, rst_n = 0, 0, 0
     samples = tuple(rng.randrange(64) for _ in range(demux.PATHS))
     steps.append(Step(2, 0, nsel, 0, 0, samples))
-    release = QUARTERS * (RESET_FRAMES * paths + rng.randint(2, 2 + paths)) + rng.choice((1, 3))
-    end = release + QUARTERS * RESET_FRAMES * paths
 
-    for tick in range(QUARTERS, end):
+    # Release a quarter slot after a frame edge, so that load[N-1] reads the
+    # shadow register before any copy into it
+    release = None
+    tick = QUARTERS
+    while release is None or tick < release + QUARTERS * RESET_FRAMES * paths:
         phase = tick % QUARTERS
         if phase == 0 and tick > QUARTERS:
             ring.clock(nsel)
-        if tick == release:
-            rst_n = 1
         if phase == 1 and not frame and ring.d0(nsel):
             samples = tuple(rng.randrange(64) for _ in range(demux.PATHS))
         if phase == 2:
+            rose = ring.d0(nsel) and not frame
             frame = ring.d0(nsel)
+        if phase == 3 and rose and release is None and tick > QUARTERS * RESET_FRAMES * paths:
+            release = tick
+            rst_n = 1
         load = ring.loads(nsel)
         step = Step(tick, rst_n, nsel, frame, load, samples)
         if step[1:] != steps[-1][1:]:
             steps.append(step)
+        tick += 1
     return steps
 
 
@@ -296,6 +299,8 @@ def logic_bench(folder):
     build = folder / "verilator"
     shutil.rmtree(build, ignore_errors=True)
     binary = build / TOP
+    # The replay loop skips its computed delay when the step is due, so no
+    # delay is ever zero and Verilator's zero-delay scheduling can stay off.
     run(["verilator", "--binary", "--timing", "-j", "2", "--x-assign", "unique", "--x-initial", "unique",
          "--no-sched-zero-delay", "--top-module", TOP, "-Mdir", str(build), "-o", TOP, str(RTL), str(REPLAY)],
         folder / "verilator.log", "building the Verilator bench")
