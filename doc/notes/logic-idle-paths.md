@@ -1,6 +1,6 @@
 # Codes of idle paths after a change of nsel
 
-Paths beyond N must hold code 0. The logic bench changes nsel while the ring runs, from N=4 to 3, from 3 to 2 and from 4 to 2, with no reset around the change. After each of these the paths that dropped out kept the code of their last load, and the bench counted 1082 failures of that rule (`signoff sim signoff/elk_loom.toml logic --corner typ --samples 0`). Every other check of the same run passed, and the codes of the paths in use were right from the first settled frame on.
+Paths beyond N must hold code 0. The logic bench changes nsel while the ring runs, from N=4 to 3, from 3 to 2 and from 4 to 2, with no reset around the change. After each of these the paths that dropped out kept the code of their last load, and the bench counted 1088 failures of that rule (`signoff sim signoff/elk_loom.toml logic --corner typ --samples 0`). Every other check of the same run passed, and the codes of the paths in use were right from the first settled frame on.
 
 The rank writes code 0 into the entries beyond N on every frame, but a path's own register takes its rank entry only on its own load edge. The ring stops firing load[k] for k of N or more as soon as nsel drops, so that 0 never reaches the register. Only the next reset clears it. Going up in N is not affected, because the new paths start to load at once.
 
