@@ -64,3 +64,8 @@ class Demux:
         for k in loads:
             if k > 0:
                 self.code[k] = shadow if k == last else rank[k]
+
+    def outputs(self):
+        # a path beyond N shows code 0 whatever its register holds
+        active = path_count(self.nsel)
+        return [code if k < active else 0 for k, code in enumerate(self.code)]

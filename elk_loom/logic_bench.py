@@ -214,7 +214,7 @@ def expected_records(steps):
         kinds += [f"load{k}" for k in loads]
         model.edges(frame, loads)
         for kind in kinds:
-            expected[(kind, step.tick)] = list(model.code) if known else None
+            expected[(kind, step.tick)] = model.outputs() if known else None
         previous = step
     return expected
 

@@ -57,6 +57,8 @@ module elk_demux (
   assign code[9:0] = path0_code;
 
   // Paths 1 to 3
+  // A path dropped by a change of nsel gets no more load edges, so its code
+  // is cleared by the mode itself rather than by its register.
   for (genvar k = 1; k < 4; k++) begin : path
     logic [9:0] held;
 
@@ -66,7 +68,7 @@ module elk_demux (
       else
         held <= last[k] ? shadow : rank[k];
 
-    assign code[10*k +: 10] = held;
+    assign code[10*k +: 10] = active[k] ? held : 10'd0;
   end
 
 endmodule
