@@ -8,7 +8,7 @@ CH ?= 850
 CORNER ?= typ
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test logic plan tone sim layout corners signoff clean
+.PHONY: all test logic plan tone model sim layout corners signoff clean
 
 all: logic layout
 
@@ -30,6 +30,11 @@ plan:
 tone: logic layout
 	CH=$(CH) $(SIGNOFF) sim $(CONFIG) tone --corner $(CORNER) --samples 0
 	cat build/signoff/elk_loom.sim.tone/spec/tone/$(CORNER)/command.log
+
+# model characterised at one corner, every channel centre, the spur table of one
+model: logic layout
+	CH=$(CH) $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0
+	cat build/signoff/elk_loom.sim.model/spec/model/$(CORNER)/command.log
 
 # one bench at one corner, as while designing
 sim: logic layout

@@ -9,7 +9,7 @@ from . import linearity, model, ngspice, plan, slots
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 1 << model.BITS
 EDGE_CODE = 42
-LEAD_SLOTS = 2
+LEAD_SLOTS = 3
 FRAMES = 2
 AC_HZ = 1e9
 FIT_LIMIT_LSB = 0.5
@@ -56,7 +56,7 @@ def edge_deck(header, netlist, modes):
     gates = " ".join(f"v(xdac.xslice{k}.gp) v(xdac.xslice{k}.gd)" for k in range(model.PATHS))
     runs = []
     for paths, fs_mhz in modes:
-        stop = (LEAD_SLOTS + paths * (FRAMES + 1)) / (fs_mhz * 1e6)
+        stop = (LEAD_SLOTS + paths * FRAMES + 0.5) / (fs_mhz * 1e6)
         nsel1, nsel0 = {2: (0, 0), 3: (0, 1), 4: (1, 0)}[paths]
         runs.append(f"""alterparam fs={fs_mhz}e6
 alterparam nsel1v={nsel1}
@@ -198,7 +198,8 @@ def read_edges(path, paths, fs_mhz):
     half = 0.5 * float(np.median(columns["v(vdd)"]))
     period = 1e-6 / fs_mhz
     frame = paths * period
-    start = time[-1] - FRAMES * frame
+    stop = time[-1] - 0.5 * period
+    start = stop - FRAMES * frame
     clock = slots.crossings(time, columns["v(clk)"], half, True)
     if len(clock) < FRAMES * paths:
         raise ValueError(f"{path}: {len(clock)} clock edges")
@@ -215,7 +216,7 @@ def read_edges(path, paths, fs_mhz):
         lines = ((gp, True), (gd, False), (gd, True), (gp, False))
         for e, (signal, rising) in enumerate(lines):
             times = slots.crossings(time, signal, half, rising)
-            times = times[(times > start) & (times < time[-1] - 0.5 * period)]
+            times = times[(times > start) & (times <= stop)]
             if len(times) != FRAMES:
                 raise ValueError(f"{path}: path {k} has {len(times)} {model.EDGE_NAMES[e]} crossings, "
                                  f"expected {FRAMES}")
