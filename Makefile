@@ -8,7 +8,7 @@ CH ?= 850
 CORNER ?= typ
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test logic plan tone sim layout corners signoff clean
+.PHONY: all test logic plan tone sim layout flow corners signoff clean
 
 all: logic layout
 
@@ -40,6 +40,10 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/elk_path.py
 	$(SIGNOFF) extract layout/extract.toml elk_path
 	$(PYTHON) layout/merge_fingers.py build/extracted/elk_path.spice build/layout/elk_path.extracted.spice --schematic circuits/elk_path.spice
+
+# elk_demux through the stock OpenROAD flow, timed in every mode, into build/flow
+flow:
+	$(PYTHON) -m elk_loom.flow
 
 # crossed corners of the specification's ranges, outside CI, into doc/corners.md
 corners: logic layout

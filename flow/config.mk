@@ -1,0 +1,44 @@
+# elk_demux flow settings
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+PROJECT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
+
+export DESIGN_NAME = elk_demux
+export DESIGN_NICKNAME = elk_demux
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/elk_demux.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)/elk_demux.sdc
+export ELK_FLOW_DIR = $(FLOW_DIR)
+
+# The SDC computes its periods, so the platform's scan of it finds no number.
+export ABC_CLOCK_PERIOD_IN_PS = 532
+
+# slow and fast corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# floorplan
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.60
+export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# Keep the leaves of each ring clock at eight sinks, because the kit's Liberty
+# limits every output to a fanout of eight and the tree builder obeys it.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Build the ring clock trees from strong buffers, because every stage of them counts
+# in the delay from load[k] to the code pins.
+export CTS_BUF_LIST = sg13g2_buf_8 sg13g2_buf_16
+
+# repair
+export HOLD_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.02
+export TNS_END_PERCENT = 100
+
+# Leave out the decap cells, which the platform lists as fill.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
