@@ -19,6 +19,7 @@ LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
+TYPICAL = "sg13g2_stdcell_typ_1p20V_25C.lib"
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 TOOLS = ("make", "yosys", "openroad", "sta", "klayout")
 CODE_PINS = 10
@@ -107,7 +108,7 @@ def build(work, flow_home):
 def time_mode(work, results, flow_home, corner, paths):
     env = dict(os.environ)
     env.update({
-        "ELK_LIBERTY": str(flow_home / "platforms" / PLATFORM / "lib" / LIBERTY[corner]),
+        "ELK_LIBERTY": str(flow_home / "platforms" / PLATFORM / "lib" / LIBERTY.get(corner, TYPICAL)),
         "ELK_NETLIST": str(results / "6_final.v"),
         "ELK_SPEF": str(results / "6_final.spef"),
         "ELK_SDC": str(FLOW / f"mode_n{paths}.sdc"),
@@ -155,6 +156,11 @@ def main():
         modes = [r for (c, _), r in figures.items() if c == corner]
         print(f"code_delay_{corner}_ns = {max(r['code_delay_max'] for r in modes):.4f}")
         print(f"code_delay_{corner}_min_ns = {min(r['code_delay_min'] for r in modes):.4f}")
+
+    # code delay at the typical library too, for the benches' d_cosim delay
+    typical = [time_mode(work, results, flow_home, "typ", paths) for paths, _ in plan.MODES]
+    print(f"code_delay_typ_ns = {max(r['code_delay_max'] for r in typical):.4f}")
+    print(f"code_delay_typ_min_ns = {min(r['code_delay_min'] for r in typical):.4f}")
 
 
 if __name__ == "__main__":
