@@ -23,14 +23,14 @@ the test or run that covers it, and says where that part is not built yet.
      - frame rises in the middle of slot N-1 from a falling-edge stage, and
        path N-1 loads from a shadow register copied on load[0].
      - func bench (each slot must play the sample its frame edge wrote, in
-       every mode). The logic bench's latency check and flow_hold_slack are
-       not built yet.
+       every mode), the logic bench's latency check in every mode, and
+       flow_hold_slack.
    * - R2
      - The rank was written one slot before load[0], which leaves negative
        setup slack at the slow corner with the clock tree.
      - high
      - Every register-to-register transfer has at least 1.5 slots.
-     - flow_setup_slack, not built yet.
+     - flow_setup_slack, timed in every mode at the slow and fast corners.
    * - R3
      - A 64-sample tone record put every bin on a harmonic alias and hid the
        timing tones.
@@ -46,8 +46,8 @@ the test or run that covers it, and says where that part is not built yet.
        time.
      - medium
      - Each edge's skew at most 0.8 ps (1 sigma), systematic at most 1 ps.
-     - interleave_850 over five samples (tone bench). The per-edge skew print
-       of the characterisation is not built yet.
+     - interleave_850 over five samples (tone bench), and the model's
+       characterisation, which prints both lines' edges of every path.
    * - R5
      - One skew per path in the model missed the pulse-width error between
        the two edges, and bench elements placed ahead of the DAC moved every
@@ -55,8 +55,11 @@ the test or run that covers it, and says where that part is not built yet.
      - high
      - The model takes both crossings. Every deck instantiates X elk_dac
        first.
-     - Every deck in benches/ starts with Xdac. The model, model_agreement
-       and the pulse-width model test are not built yet.
+     - Every deck in benches/ and every characterisation deck starts with
+       Xdac. The tone bench fails when the characterised full scale and the
+       tone record's differ by more than 3 %. model_agreement, and
+       tests/test_model.py (a pulse-width error on one path gives the
+       gain-type tone).
    * - R6
      - At DC the ring holds no token, so the DC benches passed no path or
        every path.
@@ -75,7 +78,8 @@ the test or run that covers it, and says where that part is not built yet.
      - medium
      - The row bounds the signed difference at -3 and +3 dB, and a
        characterisation that misses a crossing fails.
-     - model_agreement, not built yet.
+     - model_agreement, and tests/test_characterise.py (a missing crossing,
+       a missing sweep point and a garbled file fail).
    * - R9
      - d_cosim's default 1 ns output delay moved a path's code inside its own
        slot at N=2.
@@ -88,7 +92,10 @@ the test or run that covers it, and says where that part is not built yet.
      - high
      - SNDR counts the DAC's own in-channel error plus six-bit quantisation
        noise taken as white.
-     - sndr row and its model tests, not built yet.
+     - sndr row, and tests/test_model.py (an ideal six-bit DAC gives 56.8,
+       57.9 and 58.7 dB at N=2, 3 and 4, within 0.2 dB of 57.0, 58.1 and
+       58.8, because the tone's amplitude is 31.5 LSB rather than 32; a
+       five-bit DAC gives 6 to 6.4 dB less).
    * - R11
      - The delay from load[k] to the code pins is not constrained. At N=2 on
        the slow corner a slow register and an unbudgeted clock tree can move a
@@ -98,7 +105,10 @@ the test or run that covers it, and says where that part is not built yet.
      - The flow must constrain load[k] to code with propagated clocks, in each
        mode, to N-1 slots less the driver and path settling, and the d_cosim
        delay at each corner must come from the routed result.
-     - Not built yet (the flow). Listed in signoff/pending.
+     - The flow bench prints the load-to-code slack of every mode at both
+       corners and the routed code delay, which sets the d_cosim delay of
+       the benches at each corner. The bound misses at N=2 on the slow
+       corner (flow_setup_slack in signoff/pending).
    * - R12
      - The settling pattern 63, 0, 63, 0 at N=4 gives every path a constant
        code, so no switch ever moves and a path that is 0.8 LSB unsettled
@@ -134,7 +144,7 @@ the test or run that covers it, and says where that part is not built yet.
      - high
      - frame and load[k] are taken at the same latency as the retimed
        windows.
-     - func in every mode at every corner. flow_setup_slack and flow_hold_slack are not built yet.
+     - func in every mode at every corner, with the routed code delay. flow_setup_slack and flow_hold_slack in every mode.
    * - R16
      - During make-before-break the current splits between pass and dump, so
        the output edge depends on both lines. Retiming the pass line alone
@@ -142,7 +152,7 @@ the test or run that covers it, and says where that part is not built yet.
      - medium
      - Both lines are fired from the same clock edge by their own wide
        stages, and the skew budget holds for both lines' edges.
-     - benches/blocks/timing/ring_mismatch.sp prints the spread of both lines' on and off edges. model_agreement is not built yet.
+     - benches/blocks/timing/ring_mismatch.sp prints the spread of both lines' on and off edges. The model takes all four crossings of each path, and model_agreement compares it with the transistors on five samples.
    * - R17
      - The keep-alive sources were in no block and no drawing, and their
        current lowers the output, which the headroom figure did not include.

@@ -35,6 +35,10 @@ export CTS_BUF_DISTANCE = 100
 # in the delay from load[k] to the code pins.
 export CTS_BUF_LIST = sg13g2_buf_8 sg13g2_buf_16
 
+# Drive the code pins from their own cells, because a port buffer adds about
+# 0.14 ns at the slow corner to the delay from load[k] to code.
+export DONT_BUFFER_PORTS = 1
+
 # repair
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.02

@@ -39,6 +39,21 @@ module elk_demux (
       for (int k = 0; k < 4; k++)
         rank[k] <= active[k] ? decode(samples[k]) : 10'd0;
 
+  // Entry of the last path, also written on frame
+  // The path is selected ahead of this register, so the transfer from frame to
+  // the shadow on load[0], 1.5 slots, holds no multiplexer.
+  logic [5:0] last_sample;
+  logic [9:0] last_entry;
+
+  always_comb
+    last_sample = last[1] ? samples[1] : last[2] ? samples[2] : samples[3];
+
+  always_ff @(posedge frame or negedge rst_n)
+    if (!rst_n)
+      last_entry <= '0;
+    else
+      last_entry <= decode(last_sample);
+
   // Path 0 and the shadow of path N-1
   // frame rewrites the rank half a slot before load[N-1], so the last path
   // takes its entry from a copy made on load[0].
@@ -51,7 +66,7 @@ module elk_demux (
       shadow     <= '0;
     end else begin
       path0_code <= rank[0];
-      shadow     <= last[1] ? rank[1] : last[2] ? rank[2] : rank[3];
+      shadow     <= last_entry;
     end
 
   assign code[9:0] = path0_code;

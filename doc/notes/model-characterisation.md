@@ -14,3 +14,7 @@ The model takes its parameters from three short runs of the same top-level insta
 - The crossings were first counted in a window that ended half a slot before the record but started exactly two frames before it, so one edge of a kind could fall outside it. The window is now two whole frames long.
 - `.noise` after two AC runs writes its spectra into the plot noise3, not noise1, so the deck read nothing. The deck now runs `.noise` first.
 - The edges were first wrapped into one slot about their median, which hid a path that fires in another path's slot. They are now placed against the clock edge of the path's own slot, counted from path 0's first edge, so such a path keeps its error (tests/faults/path_enable_stage.patch relies on this).
+
+## Noise
+
+The noise density of the differential output reads 1.07 nV/√Hz at 660 MHz at typ, with path 0 held at full scale. The four 50-ohm loads alone (two rppd and two bench resistors) give 0.91 nV/√Hz when all of them make noise, and the channel noise of a 4 mA array of about 40 mS into 25 ohm adds about 0.53 nV/√Hz, which together give 1.05 nV/√Hz. Without the rppd's noise the sum would be 0.83 nV/√Hz, so the kit's rppd does make noise in `.noise`. ngspice has no periodic noise analysis, so this held-path density stands for the noise of the switched output, which is an estimate.
