@@ -200,16 +200,16 @@ XMld0b load0n q1 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1  $ gate area equal
 XMld0c load0 load0n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ drives 10 fF
 XMld0d load0 load0n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ drives 10 fF
 XMld1a load1n q2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1  $ gate area equal to the q0 load terms
-XMld1b load1n q0 load1s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ wrap term, not timed
-XMld1c load1s len2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ static, small
+XMld1b load1n q0 load1s vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ wrap term, times load1 at N=2, where the codes have one slot
+XMld1c load1s len2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1  $ static, wide so the series pair pulls down like XMld1a
 XMld1d load1t q2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1  $ gate area equal to the q0 load terms
 XMld1e load1n q0 load1t vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ wrap term, not timed
 XMld1f load1n len2 load1t vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ static, small
 XMld1g load1 load1n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ drives 10 fF
 XMld1h load1 load1n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ drives 10 fF
 XMld2a load2n q3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1  $ gate area equal to the q0 load terms
-XMld2b load2n q0 load2s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ wrap term, not timed
-XMld2c load2s len3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ static, small
+XMld2b load2n q0 load2s vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ wrap term, times load2 at N=3
+XMld2c load2s len3 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1  $ static, wide so the series pair pulls down like XMld2a
 XMld2d load2t q3 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1  $ gate area equal to the q0 load terms
 XMld2e load2n q0 load2t vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ wrap term, not timed
 XMld2f load2n len3 load2t vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ static, small

@@ -72,18 +72,22 @@ module elk_demux (
   assign code[9:0] = path0_code;
 
   // Paths 1 to 3
-  // A path dropped by a change of nsel gets no more load edges, so its code
-  // is cleared by the mode itself rather than by its register.
+  // A path dropped by a change of nsel gets no more load edges, so the mode
+  // clears its register through the reset pin, off the load-to-code path.
+  logic [3:1] clear_n;
+
+  assign clear_n = {3{rst_n}} & active[3:1];
+
   for (genvar k = 1; k < 4; k++) begin : path
     logic [9:0] held;
 
-    always_ff @(posedge load[k] or negedge rst_n)
-      if (!rst_n)
+    always_ff @(posedge load[k] or negedge clear_n[k])
+      if (!clear_n[k])
         held <= '0;
       else
         held <= last[k] ? shadow : rank[k];
 
-    assign code[10*k +: 10] = active[k] ? held : 10'd0;
+    assign code[10*k +: 10] = held;
   end
 
 endmodule

@@ -46,11 +46,10 @@ Acode [
 + ] code_bridge
 
 .model ring_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-* The output delay is the routed elk_demux's largest delay from a load pin to a code pin
-* over the three modes, from the flow bench (make flow): 0.900 ns on the slow library, 0.585 ns
-* on the typical and 0.397 ns on the fast, with the clock tree and a 5 % derate. The supply
-* picks the library.
-.param cosim_delay = {vdd < 1.14 ? 0.900n : (vdd > 1.26 ? 0.397n : 0.585n)}
+* The output delay is the routed elk_demux's largest delay from a load pin to a code pin,
+* from the flow bench (make flow): 0.735 ns on the slow library, 0.482 ns on the typical and
+* 0.332 ns on the fast, with the clock tree and a 5 % derate. The supply picks the library.
+.param cosim_delay = {vdd < 1.14 ? 0.735n : (vdd > 1.26 ? 0.332n : 0.482n)}
 .model elk_logic d_cosim(simulation="$ROOT/build/logic/elk_cosim.so" delay={cosim_delay})
 .model code_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=40p t_fall=40p)
 

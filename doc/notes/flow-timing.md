@@ -19,16 +19,18 @@ The code of path k must be stable N-1 slots after load[k], less 0.12 ns for the 
 
 ## Results
 
-From the `signoff sim` run of the flow bench after the three attempts below, routed with no violation:
+From the `signoff sim` run of the flow bench after the attempts below, routed with no violation:
 
-| mode | corner | setup (ns) | hold (ns) | load to code (ns) | code delay (ns) |
-|---|---|---|---|---|---|
-| N=2 | slow | -0.284 | 0.064 | -0.284 | 0.595 to 0.734 |
-| N=3 | slow | -0.004 | 0.053 | -0.004 | 0.595 to 0.900 |
-| N=4 | slow | 0.069 | 0.048 | 0.326 | 0.595 to 0.900 |
-| N=2 | fast | see the bench | | | 0.271 to 0.397 over the modes |
+| mode | corner | setup (ns) | hold (ns) | code delay, largest (ns) |
+|---|---|---|---|---|
+| N=2 | slow | -0.286 | 0.017 | 0.735 |
+| N=3 | slow | 0.161 | 0.017 | 0.735 |
+| N=4 | slow | 0.066 | 0.011 | 0.735 |
+| N=2 | fast | 0.118 | 0.041 | 0.332 |
+| N=3 | fast | 0.548 | 0.041 | 0.332 |
+| N=4 | fast | 0.396 | 0.039 | 0.332 |
 
-The code delay is counted from the load[k] pin and includes the clock tree and the 5 % derate. On the typical library (timed for the code delay alone) it is 0.389 to 0.585 ns. The largest figure of each library sets the d_cosim output delay of the benches (benches/include/stimulus.spice): 0.900 ns at 1.08 V, 0.585 ns at 1.20 V and 0.397 ns at 1.32 V.
+The code delay is counted from the load[k] pin and includes the clock tree and the 5 % derate. On the typical library (timed for the code delay alone) it is 0.482 ns. These figures set the d_cosim output delay of the benches (benches/include/stimulus.spice): 0.735 ns at 1.08 V, 0.482 ns at 1.20 V and 0.332 ns at 1.32 V.
 
 ## Attempts on the setup misses
 
@@ -37,10 +39,9 @@ The code delay is counted from the load[k] pin and includes the clock tree and t
 | first run | stock clock-tree buffers | N=2 load to code -0.38 (code delay 0.83 ns); N=3 and N=4 frame to shadow -0.17 and -0.11 |
 | 1 | clock trees of buf_8 and buf_16 (CTS_BUF_LIST) | N=2 -0.294 (0.744 ns); N=3 -0.173, N=4 -0.112 |
 | 2 | the last path's entry selected ahead of its own frame register, so the transfer from frame to the shadow on load[0] holds no multiplexer | N=3 and N=4 frame to shadow met (N=4 +0.069); N=2 -0.292 |
-| 3 | no port buffers on the code pins (DONT_BUFFER_PORTS) | N=2 -0.284 (0.734 ns); N=3 -0.004 |
+| 3 | no port buffers on the code pins (DONT_BUFFER_PORTS) | N=2 -0.284 (0.734 ns); N=3 -0.004, from the gate that cleared idle paths |
+| after 3 | idle paths cleared through the register's reset instead of a gate on the code pins | N=2 -0.286; N=3 +0.161 |
 
 ## Open misses
 
 At N=2 on the slow corner the code arrives 0.734 ns after load[k], against the 0.45 ns that one slot less the switch driver (0.12 ns) and the path's settling (0.25 ns) leaves. The clock buffers and the flip-flop alone take about 0.57 ns at this corner, so no sizing of the logic closes the bound. The bound is also optimistic, because load[k] itself comes 374 to 414 ps after its window closes at slow_hot (doc/notes/timing-retime.md). Closing it needs the codes to leave the logic earlier against the windows: a load edge taken from the window's own closing edge, or a latch in each switch driver clocked by the dump line, so that the logic's delay is spent while the path is still passing. Neither is built.
-
-At N=3 on the slow corner the codes of path 2 miss the same bound by 0.004 ns. Their path has one gate more than the others (the active gate that clears a path dropped by a change of nsel, doc/notes/logic-idle-paths.md), because path 2 is not in use at N=2.

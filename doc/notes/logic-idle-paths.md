@@ -8,4 +8,6 @@ The rank writes code 0 into the entries beyond N on every frame, but a path's ow
 
 ## Fix
 
-Each of paths 1 to 3 now drives its code through a gate on its own active bit, which comes from nsel alone, so a dropped path shows code 0 at once and a path that joins shows its register. The demultiplexer model of the bench follows the same rule. The bench then read `failures = 0` and `reset_unknowns = 0` (`python3 -m elk_loom.logic_bench`), and the planted shadow fault read 26548 failures on a patched copy. The gate is static in every mode, so it adds no timed path beyond one AND gate after each register.
+A first fix drove the code of each of paths 1 to 3 through a gate on its own active bit. The bench then passed, but the flow showed the gate on the load-to-code path of paths 2 and 3, 0.165 ns at the slow corner, which put path 2 at N=3 0.004 ns short of its bound (doc/notes/flow-timing.md). The mode now clears the register of a path that is not in use through its asynchronous reset (`rst_n & active[k]`), so the code pins are driven by the registers alone. A dropped path shows code 0 at once, and a path that joins shows its register until its first load. The demultiplexer model of the bench follows the same rule. The bench reads `failures = 0` and `reset_unknowns = 0` (`python3 -m elk_loom.logic_bench`), and the planted shadow fault reads 26548 failures on a patched copy.
+
+Two asynchronous reset terms in one sensitivity list, `negedge rst_n or negedge active[k]`, passed in Verilator but are refused by the synthesis front end (multiple asynchronous loads), so the two are joined into one reset net first.
