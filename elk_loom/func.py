@@ -12,6 +12,7 @@ LINE_OHM = 50.0
 REFERENCE_MA = 2.0
 FULL_SCALE = 63
 MIN_SLOTS = 20
+MIN_FIT = 8
 
 
 def judge_mode(record, paths, fs_mhz, sequence):
@@ -26,10 +27,13 @@ def judge_mode(record, paths, fs_mhz, sequence):
                 if len(inside):
                     slot.fault = f"code edge {(inside[0] - slot.start) * 1e12:.0f} ps into its slot"
 
+    # Faulty slots count as full-scale errors, so a mode with many of them
+    # still gives a figure while its clean slots can carry the fit.
     judged = [s for s in found if s.fault or s.sample >= 0]
     clean = [s for s in judged if not s.fault]
-    if len(clean) < MIN_SLOTS:
-        raise ValueError(f"N={paths}: {len(clean)} clean slots, at least {MIN_SLOTS} needed")
+    if len(judged) < MIN_SLOTS or len(clean) < MIN_FIT:
+        raise ValueError(f"N={paths}: {len(clean)} clean slots of {len(judged)}, "
+                         f"at least {MIN_FIT} clean of {MIN_SLOTS} needed")
     codes = np.array([sequence[s.sample % len(sequence)] for s in clean], dtype=float)
     levels = np.array([s.level for s in clean])
     slope, offset = np.polyfit(codes, levels, 1)

@@ -27,7 +27,7 @@ def record(paths, fs_mhz, sequence, frames=16, release_slots=3, full_scale_ma=4.
     """Ring, logic and output as the design intends, with optional faults.
 
     wrong_sample: (path, frame) whose slot plays the next frame's sample.
-    late_code: (path, frame, ps) whose code changes that far into its own slot.
+    late_code: (path, frame, ps) whose code changes that far into its own slot, every frame with None.
     slot_error: (path, lsb) added to that path's level in every slot.
     overlap: seconds that each pass window stays open into the next slot."""
     period = 1e-6 / fs_mhz
@@ -68,7 +68,7 @@ def record(paths, fs_mhz, sequence, frames=16, release_slots=3, full_scale_ma=4.
 
         # code register of this path loads at the end of its previous slot
         change = start - (paths - 1) * period + LOGIC_DELAY
-        if late_code and late_code[:2] == (path, f):
+        if late_code and late_code[0] == path and late_code[1] in (f, None):
             change = start + late_code[2] * 1e-12
         codes[path] = np.where(time >= change, code, codes[path])
     out[time < RING_DELAY] = 0.0

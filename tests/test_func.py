@@ -50,6 +50,13 @@ def test_code_edge_inside_own_slot_is_an_error(path):
     assert any("code edge" in f.fault for f in result["faults"])
 
 
+def test_late_codes_of_a_whole_path_still_give_a_figure():
+    print("path 1 code changes 30 ps into every one of its slots, N=2")
+    result = judge(2, late_code=(1, None, 30))
+    assert result["error_lsb"] == 63
+    assert sum("code edge" in f.fault for f in result["faults"]) > 5
+
+
 @pytest.mark.parametrize("path, lsb", [(0, 1.5), (2, -1.5)])
 def test_level_error_on_one_path(path, lsb):
     result = judge(4, slot_error=(path, lsb))
