@@ -18,3 +18,7 @@ The model takes its parameters from three short runs of the same top-level insta
 ## Noise
 
 The noise density of the differential output reads 1.07 nV/√Hz at 660 MHz at typ, with path 0 held at full scale. The four 50-ohm loads alone (two rppd and two bench resistors) give 0.91 nV/√Hz when all of them make noise, and the channel noise of a 4 mA array of about 40 mS into 25 ohm adds about 0.53 nV/√Hz, which together give 1.05 nV/√Hz. Without the rppd's noise the sum would be 0.83 nV/√Hz, so the kit's rppd does make noise in `.noise`. ngspice has no periodic noise analysis, so this held-path density stands for the noise of the switched output, which is an estimate.
+
+## Agreement with the transistors
+
+On the first two mismatch samples of the tone bench at typ (`signoff sim signoff/elk_loom.toml tone --corner typ --samples 2`, extracted path), the model's largest interleaving tone read 1.69 and 1.67 dB below the transistors' (-53.75 against -52.06 dBc, and -49.86 against -48.19 dBc), inside the row's 3 dB. The single tones agree less well than the largest: the offset tone at 470 MHz differs by 7 to 12 dB between the two, in both directions, so the offsets of the held paths at DC are not the whole offset of the switched paths. The nominal run is not judged, because its transistor tone (-56.6 dBc) sits at the tone deck's numerical floor while the model, with identical drawn paths, reads -72 dBc.
