@@ -41,6 +41,11 @@ layout:
 	$(SIGNOFF) extract layout/extract.toml elk_path
 	$(PYTHON) layout/merge_fingers.py build/extracted/elk_path.spice build/layout/elk_path.extracted.spice --schematic circuits/elk_path.spice
 
+# datasheet from the finished sign-off runs of both configurations
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m elk_loom.datasheet $(if $(RUNS),--runs $(RUNS))
+
 # crossed corners of the specification's ranges, outside CI, into doc/corners.md
 corners: logic layout
 	$(PYTHON) -m elk_loom.corners

@@ -18,35 +18,23 @@ of the channel instead of being calibrated away.
 
 ## Results
 
-Every figure in the first table comes from one clean-clone run of `.ci/run` (empty HOME, 8
-cores). Its `signoff run` of signoff/elk_path.toml ended in SIGNOFF PASS. That of
-signoff/elk_loom.toml had every spec row either met or listed, but ended in SIGNOFF FAIL because
-the planted circuit fault was not caught at fast_cold (see `signoff/pending`, where it is now
-listed as a miss). The paths are the drawn elk_path, extracted by Magic with its fingers merged,
-and every other block is its schematic. Rows marked open stand in `signoff/pending`.
+The datasheet, `doc/datasheet.md`, lists every row of the specification at every corner with the
+run and the view behind each figure, and its main curves. `make datasheet` writes it from the
+finished `signoff run` of both configurations in build/signoff (`make datasheet RUNS=DIR` reads
+the run folders elk_loom and elk_path under DIR instead).
 
-| row | limit | typ | slow_cold | slow_hot | fast_cold | status |
-|---|---|---|---|---|---|---|
-| INL, worst path, 20 mismatch samples (LSB) | 0.5 | 0.149 | | | | met |
-| DNL, worst path, 20 mismatch samples (LSB) | 0.4 | 0.139 | | | | met |
-| mux margin (mV) | 0 or more | 346 | 425 | 352 | 344 | met |
-| switch margin (mV) | 0 or more | 129 | 112 | 126 | 132 | met |
-| source margin (mV) | 0 or more | 230 | 92 | 59 | 393 | met |
-| settle, worst slot end, N=4 (LSB) | 0.5 | 0.490 | 0.252 | 0.220 | 0.181 | met |
-| settle_extracted, elk_path configuration (LSB) | 0.5 | 0.490 | 0.252 | 0.220 | 0.181 | met |
-| function, worst slot-end error in every mode (LSB) | 1 | 0.104 | 0.152 | 0.131 | 0.087 | met |
-| full-scale current, worst mode (mA) | 3.6 to 4.4 | 4.08 | 3.87 | 3.93 | 4.31 | met |
-| largest interleaving tone, 850 MHz, 5 mismatch samples (dBc) | -40 | -52.30 to -46.97 | | | | met |
-| distance of that tone from the channel edge (MHz) | 0 or more | 87 | | | | met |
-| largest harmonic spur, 850 MHz (dBc) | -38 | -44.11 | -42.43 | -42.39 | -44.68 | met |
-| supply current, N=4 (mA) | 40 | 25.7 | | | | met |
-| elk_path DRC errors, LVS | 0, match | 0, match | | | | met |
-
-The nominal interleaving tone at 850 MHz reads -55.52 dBc at typ, -52.09 at slow_cold and -53.86 at
-slow_hot, and lies 87 MHz outside the channel. The ideal codes of the tone record have their own
-largest spur at -45.61 dBc, which the tone bench prints beside the harmonic figure. The model
-rows (666 and 474 MHz tones, in-channel SNDR, agreement with the transistors), the logic bench,
-the reset test and the flow of elk_demux are not built yet.
+| target | what it does |
+|---|---|
+| `make signoff` | the whole sign-off of both configurations, after logic and layout |
+| `make test` | the tests of the measurement scripts, the plan, the patterns and the datasheet |
+| `make logic` | the Verilator library of elk_demux for d_cosim |
+| `make layout` | the drawn path, its extraction and the layout picture |
+| `make plan` | the mode, the tones and the image of every channel centre |
+| `make tone CH=850` | the transistor tone at one corner, every spur labelled |
+| `make model CH=666` | the model characterised at one corner over every channel centre, with the spur table of one |
+| `make sim BENCH=func` | one bench at one corner |
+| `make corners` | the crossed corners, written to `doc/corners.md` |
+| `make datasheet` | `doc/datasheet.md` and its plots from the sign-off runs |
 
 The settle row at typ reads 0.490 LSB on the extracted path and 0.566 LSB on the schematic (a
 `signoff sim --schematic` run of the same design at typ, without any wire load), because the off
@@ -57,12 +45,12 @@ corners (budget 1 ps), and a 1-sigma spread of each line edge over ten seeds at 
 2.8 ps against the clock and 0.8 to 1.7 ps against the four-path mean (budget 0.8 ps, missed,
 listed in `signoff/pending`). The crossed corners are in `doc/corners.md`.
 
-The clean-clone run took 4348 s of wall time and 294 CPU-minutes (user time, from `time`; the
-run's own CPU print read zero and is mended), against the aim of 30 minutes and 200 CPU-minutes.
-Other simulations shared the 8 cores during that run, so the wall time is longer than the run
-alone would take. Wall time of each run there: tone 17.5 to 26.2 minutes (9 runs), func 15.6 to
-19.1 (4), settle 11.8 to 15.5 (4) and 6.7 to 9.2 in the elk_path configuration (4), linearity 1.5
-to 4.8 (20 samples), headroom 0.6 to 1.2 (4).
+The clean-clone run of `.ci/run` (empty HOME, 8 cores) took 4348 s of wall time and 294
+CPU-minutes (user time, from `time`; the run's own CPU print read zero and is mended), against
+the aim of 30 minutes and 200 CPU-minutes. Other simulations shared the 8 cores during that run,
+so the wall time is longer than the run alone would take. Wall time of each run there: tone 17.5
+to 26.2 minutes (9 runs), func 15.6 to 19.1 (4), settle 11.8 to 15.5 (4) and 6.7 to 9.2 in the
+elk_path configuration (4), linearity 1.5 to 4.8 (20 samples), headroom 0.6 to 1.2 (4).
 
 ## Frequency plan
 
