@@ -68,7 +68,7 @@ def test_rows_carry_the_run_figures(loom):
     # rows of the logic and the model keep their own view
     flow = table_line(table, "flow_violations")
     assert flow[2] == "no figure" and flow[7] == "missed" and flow[9] == ""
-    assert any("flow_violations" in note and "no bench flow" in note for note in notes)
+    assert any("`flow_violations`" in note and "no bench flow" in note for note in notes)
 
 
 @pytest.mark.parametrize("order", [(0.5, 0.2, 0.9), (0.9, 0.5, 0.2)])
