@@ -44,7 +44,8 @@ def loom(tmp_path):
               "inl,typ sample 3,0.0655,LSB,schematic",
               "fullscale,typ,4.08,mA,schematic"]
     items = [item("headroom_mux"), item("inl"), item("fullscale"),
-             item("flow_violations", "fail", "no bench flow in the configuration")]
+             item("flow_violations", "fail", "no bench flow in the configuration"),
+             item("corners", "pass", "typ, slow_cold, slow_hot, fast_cold")]
     folders = [("headroom", "typ"), ("headroom", "slow_cold"), ("func", "typ")] + \
         [("linearity", f"typ_sample_{k}") for k in (1, 2, 3)]
     write_run(tmp_path, "elk_loom", values, items, folders)
