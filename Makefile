@@ -8,7 +8,7 @@ CH ?= 850
 CORNER ?= typ
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test logic plan tone model sim layout flow corners signoff clean
+.PHONY: all test logic plan tone model sim layout flow corners signoff datasheet clean
 
 all: logic layout
 
@@ -49,6 +49,10 @@ layout:
 # elk_demux through the stock OpenROAD flow, timed in every mode, into build/flow
 flow:
 	$(PYTHON) -m elk_loom.flow
+
+# datasheet from the finished sign-off runs of both configurations
+datasheet:
+	$(PYTHON) -m elk_loom.datasheet $(if $(RUNS),--runs $(RUNS))
 
 # crossed corners of the specification's ranges, outside CI, into doc/corners.md
 corners: logic layout
