@@ -45,13 +45,6 @@ corners (budget 1 ps), and a 1-sigma spread of each line edge over ten seeds at 
 2.8 ps against the clock and 0.8 to 1.7 ps against the four-path mean (budget 0.8 ps, missed,
 listed in `signoff/pending`). The crossed corners are in `doc/corners.md`.
 
-The clean-clone run of `.ci/run` (empty HOME, 8 cores) took 4348 s of wall time and 294
-CPU-minutes (user time, from `time`; the run's own CPU print read zero and is mended), against
-the aim of 30 minutes and 200 CPU-minutes. Other simulations shared the 8 cores during that run,
-so the wall time is longer than the run alone would take. Wall time of each run there: tone 17.5
-to 26.2 minutes (9 runs), func 15.6 to 19.1 (4), settle 11.8 to 15.5 (4) and 6.7 to 9.2 in the
-elk_path configuration (4), linearity 1.5 to 4.8 (20 samples), headroom 0.6 to 1.2 (4).
-
 ## Frequency plan
 
 | N | fs (MS/s) | slot (ps) | channel centres (MHz) |
@@ -109,9 +102,43 @@ Most of the capacitance on np and nn sits between the Metal1 stripes inside the 
 which the estimates left out. About 16 fF of it couples np into outp and nn into outn through
 the pass device, and as much again into the opposite output through the off copy.
 
+## The model
+
+`elk_loom/model.py` is a numpy model of the whole DAC. Each path has the current of every source
+cell and an offset, and its output switches in and out in four half-steps at the crossings of its
+pass and dump lines (pass on, dump off, dump on, pass off), through the output pole. Each output
+side's resistance moves with the current it carries. The record is sampled like the transistor
+tone record, 16 points a slot, so the zero-order hold and its sinc droop are in it. Noise enters
+the in-channel SNDR as a density taken from `.noise` of a held path, which is an estimate,
+because ngspice has no periodic noise analysis.
+
+The model takes its parameters from short runs of the same netlist at the corner and seed of the
+bench that calls it: the linearity deck's DC sweep of each held path, an AC and `.noise` run of the
+output, and a transient of a few frames in each mode for the line crossings
+(`elk_loom/characterise.py`). A crossing or a sweep point that is missing stops the run. The
+model bench prints what it was given and, for every channel centre, the in-channel SNDR and the
+largest interleaving tone. In-channel SNDR counts the DAC's own error in the channel, from the
+error record, plus the six-bit quantisation noise taken as white through the same hold, so an
+ideal six-bit DAC reads 56.8, 57.9 and 58.7 dB at N=2, 3 and 4 (a six-bit tone swings 31.5 LSB
+each side of mid-scale, 0.14 dB less than the textbook 32).
+The tone bench runs the model on its own codes and prints `agreement_db`, the model's largest
+interleaving tone less the transistors'.
+
+## The logic
+
+elk_demux writes the N samples of a frame into its rank on frame and decodes them. Paths 0 to
+N-2 load their code on load[k], and path N-1 from a shadow copied on load[0]. A path that is not
+in use is held at code 0 through its register's reset. `elk_loom/logic_bench.py` checks it in
+Verilator against a Python model in every mode, through resets and changes of nsel, with a
+latency check, and runs a reset test in Icarus that counts every unknown output bit.
+`make flow` takes it through the kit's stock OpenROAD flow with the sg13g2_stdcell libraries and
+times each mode at the slow and fast corners with a 5 % derate. The routed delay from a load pin
+to a code pin sets the d_cosim output delay of the benches at each supply.
+
 ## Using it
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with OSDI, Verilator, KLayout, Magic,
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with OSDI, Verilator, Icarus Verilog,
+Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under `FLOW_HOME`, KLayout, Magic,
 Python 3 and the `signoff` command. `signoff` is the project's sign-off tool: it simulates every bench at the
 corners of the specification and judges each figure. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
@@ -126,10 +153,8 @@ Run the tests of the measurement scripts, the frequency plan and the patterns:
 
     make test
 
-Other targets: `make plan`, `make tone CH=850` (the transistor tone at the typical corner, every
-spur labelled as harmonic, offset or gain/timing), `make layout`, `make corners` (the crossed
-corners of the specification's ranges, about 30 minutes on 8 cores, outside CI, written to
-`doc/corners.md`) and `make sim BENCH=func` for one bench at one corner while designing.
+The other targets are in the table under Results. `make corners` runs the crossed corners of
+the specification's ranges outside CI, in about 30 minutes on 8 cores.
 
 ## Layout of the repository
 
@@ -138,7 +163,8 @@ corners of the specification's ranges, about 30 minutes on 8 cores, outside CI, 
 | circuits | one SPICE subcircuit a block; elk_slice and elk_dac are wiring only |
 | rtl | elk_demux |
 | benches | ngspice testbenches of the sign-off, and block benches under blocks |
-| elk_loom | frequency plan, patterns and measurement scripts |
+| elk_loom | frequency plan, patterns, measurement scripts, the model and its characterisation, the logic bench, the flow script and the datasheet generator |
+| flow | the flow set-up and the timing constraints of elk_demux in each mode |
 | layout | the drawing script of elk_path, its extraction set-up and the finger merge |
 | signoff | the two sign-off configurations, the locked limits and the open items |
 | doc | design review, design notes, crossed corners and the layout picture |
