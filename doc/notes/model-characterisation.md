@@ -21,4 +21,4 @@ The noise density of the differential output reads 1.07 nV/√Hz at 660 MHz at t
 
 ## Agreement with the transistors
 
-On the first two mismatch samples of the tone bench at typ (`signoff sim signoff/elk_loom.toml tone --corner typ --samples 2`, extracted path), the model's largest interleaving tone read 1.69 and 1.67 dB below the transistors' (-53.75 against -52.06 dBc, and -49.86 against -48.19 dBc), inside the row's 3 dB. The single tones agree less well than the largest: the offset tone at 470 MHz differs by 7 to 12 dB between the two, in both directions, so the offsets of the held paths at DC are not the whole offset of the switched paths. The nominal run is not judged, because its transistor tone (-56.6 dBc) sits at the tone deck's numerical floor while the model, with identical drawn paths, reads -72 dBc.
+On the first two mismatch samples of the tone bench at typ (`signoff sim signoff/elk_loom.toml tone --corner typ --samples 2`, extracted path), the model's largest interleaving tone read 1.69 and 1.67 dB below the transistors' (-53.75 against -52.06 dBc, and -49.86 against -48.19 dBc). The clean-clone CI run then gave -1.31, -1.65, +0.24, -7.10 and +1.02 dB on its five samples, so the fourth misses the row's 3 dB (doc/notes/model-agreement.md). The single tones agree less well than the largest: the offset tone at 470 MHz differs by 7 to 12 dB between the two in the first two samples, in both directions. The nominal run is not judged, because its transistor tone (-56.6 dBc) sits at the tone deck's numerical floor while the model, with identical drawn paths, reads -72 dBc.
