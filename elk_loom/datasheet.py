@@ -563,6 +563,11 @@ def results(runs, pending):
         for row in run.rows:
             figures = row_figures(run, row)
             status, words = row_status(run, row, items)
+
+            # A stretch row gates nothing, so the run lists no item for it; judge its figures here.
+            if row.stretch and status == "not run" and figures.wheres:
+                entries = list(figures.nominal.values()) + figures.samples
+                status = "met" if all(margin(row, float(e["value"])) >= 0 for e in entries) else "missed"
             cells = []
             for corner in corners:
                 if corner not in run.corners or corner not in row.corners or \

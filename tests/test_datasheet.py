@@ -85,6 +85,16 @@ def test_worst_sample_in_both_orders(tmp_path, order):
     assert table_line(table, "sndr")[9] == "model"
 
 
+@pytest.mark.parametrize("low, status", [(56.0, "stretch, met"), (54.0, "stretch, missed")])
+def test_stretch_row_is_judged_from_its_figures(tmp_path, low, status):
+    print(f"stretch row with its worst sample at {low} dB")
+    values = [f"{row},typ sample {k + 1},{v},dB,configured"
+              for row in ("sndr", "sndr_stretch") for k, v in enumerate((57.0, low))]
+    write_run(tmp_path, "elk_loom", values, [item("sndr")])
+    table, _, _ = datasheet.results([datasheet.read_run(tmp_path, "elk_loom")], {})
+    assert table_line(table, "sndr_stretch")[7] == status
+
+
 def test_pending_row_is_open(loom):
     run = datasheet.read_run(loom, "elk_loom")
     pending = {"elk_loom:spec:sndr": "the numpy model is not built yet"}
