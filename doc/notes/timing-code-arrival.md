@@ -15,3 +15,7 @@ The wrap terms of load1 (N=2) and load2 (N=3) are widened to 2 um on q0 and 3 um
 ## Still open
 
 That margin is thin, and it leaves nothing for the switch driver and the path's settling, which the flow's bound asks for (flow_setup_slack in signoff/pending). The codes settle inside the first part of the slot instead, which func and settle do not see as an error at their slot-end readings. A lasting fix spends the logic's delay while the path is still passing, with a latch in each switch driver clocked by the path's own pass line and load[k] a slot earlier. It is not built.
+
+## Effect on settle
+
+With the routed delay at 1.20 V (0.482 ns against 0.3 ns) the code step of a dumped path lands about 0.18 ns later, past the end of the next path's slot instead of at about 0.8 of it (doc/notes/settle-handover-coupling.md). In the clean-clone CI run settle and settle_extracted read 0.073 LSB at typ, against 0.490 LSB before, and 0.318, 0.343 and 0.397 LSB at slow_cold, slow_hot and fast_cold.
