@@ -69,7 +69,7 @@ class Model:
         return float(np.interp(freq_hz, self.noise_freq_hz, self.noise_v2_hz))
 
 
-def ideal(bits=BITS, paths=PATHS, fs_list=plan.MODES, unit_a=4e-3 / 63):
+def ideal(bits=BITS, modes=plan.MODES, unit_a=4e-3 / 63):
     """A DAC with no error: equal units, one polarity, edges on the clock."""
     weights = np.array([1, 2, 4] + [8] * 7, dtype=float)
     cells = np.tile(weights * unit_a, (PATHS, 1))
@@ -77,8 +77,8 @@ def ideal(bits=BITS, paths=PATHS, fs_list=plan.MODES, unit_a=4e-3 / 63):
     # coarser DAC: the lowest binary cells are left out
     cells[:, :BITS - bits] = 0.0
     model = Model(cells_a=cells, offset_v=np.zeros(PATHS), bits=bits)
-    for n, _ in fs_list:
-        model.edges_s[n] = np.zeros((PATHS, 4))
+    for paths, _ in modes:
+        model.edges_s[paths] = np.zeros((PATHS, 4))
     return model
 
 
