@@ -187,13 +187,8 @@ def read_edges(path, paths, fs_mhz):
     Path 0's pass-on edge fixes which clock edge starts slot 0; every other
     edge is placed against its own slot's edge, so a path that fires in
     another path's slot keeps that error."""
-    path = Path(path)
-    with path.open() as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 10 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: {data.shape} does not match its {len(names)} names")
-    columns = {name: data[:, i] for i, name in enumerate(names)}
+    lines = [f"v(xdac.xslice{k}.{line})" for k in range(paths) for line in ("gp", "gd")]
+    columns = slots.read_record(path, ("time", "v(clk)", "v(vdd)", *lines))
     time = columns["time"]
     half = 0.5 * float(np.median(columns["v(vdd)"]))
     period = 1e-6 / fs_mhz

@@ -18,12 +18,12 @@ class Slot:
     fault: str = ""
 
 
-def read_record(path):
+def read_record(path, required=REQUIRED):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
     path = Path(path)
     with path.open() as handle:
         names = handle.readline().split()
-    missing = [n for n in REQUIRED if n not in names]
+    missing = [n for n in required if n not in names]
     if missing:
         raise ValueError(f"{path}: no column {', '.join(missing)}")
     data = np.loadtxt(path, skiprows=1, ndmin=2)
