@@ -82,20 +82,24 @@ def ideal(bits=BITS, modes=plan.MODES, unit_a=4e-3 / 63):
     return model
 
 
-def step_response(time, tau):
+def step_area(time, tau):
+    """Integral of the unit step response through the pole from 0 to time."""
+    time = np.maximum(time, 0.0)
     if tau <= 0:
-        return (time > 0).astype(float)
-    return np.where(time > 0, -np.expm1(-np.maximum(time, 0) / tau), 0.0)
+        return time
+    return time + tau * np.expm1(-time / tau)
 
 
 def record(model, codes, paths, fs_mhz, points=POINTS):
-    """Output at points a slot, each slot n played by path n mod paths.
+    """Mean output over each of points bins a slot, each slot n played by path n mod paths.
 
     Each slot's level switches in and out in four half-steps at its lines'
-    crossings, through the output pole. The record is periodic."""
+    crossings, through the output pole, and each bin takes the mean of those
+    steps over its width. The record is periodic."""
     codes = np.asarray(codes, dtype=int)
     slots = len(codes)
     period = 1e-6 / fs_mhz
+    width = period / points
     edges = model.edges_s[paths]
     reach = paths * period
     if np.any(np.abs(edges) + 10 * model.tau_s > reach):
@@ -105,10 +109,11 @@ def record(model, codes, paths, fs_mhz, points=POINTS):
     levels = model.levels()[path_of_slot, codes]
     delays = edges[path_of_slot] + np.array([0, 0, period, period])      # (slots, 4)
 
-    # Sample times around each slot, a frame either side
+    # Bins around each slot, a frame either side
     offsets = np.arange(-paths * points, (paths + 1) * points)
-    local = (offsets + 0.5) * period / points
-    steps = step_response(local[None, None, :] - delays[:, :, None], model.tau_s)
+    bounds = np.append(offsets, offsets[-1] + 1) * width
+    areas = step_area(bounds[None, None, :] - delays[:, :, None], model.tau_s)
+    steps = np.diff(areas, axis=-1) / width
     shape = np.einsum("e,sel->sl", EDGE_WEIGHTS, steps)
     output = np.zeros(slots * points)
     index = (np.arange(slots)[:, None] * points + offsets[None, :]) % (slots * points)
@@ -135,7 +140,11 @@ def coherent_bin(centre_mhz, fs_mhz, slots):
 
 
 def zoh_transfer(freq_mhz, fs_mhz, points=POINTS):
-    """Zero-order hold of one slot, as the record samples it."""
+    """Zero-order hold of one slot in a record of points bins a slot.
+
+    The bins tile the slot, so the mean of an ideal hold over each bin is the
+    held code, exactly as a point sample inside it was. The record of an ideal
+    hold is therefore the code repeated points times, whichever way it is taken."""
     x = np.pi * freq_mhz / (fs_mhz * points)
     return abs(np.sin(points * x) / (points * np.sin(x)))
 

@@ -45,6 +45,25 @@ def crossings(time, signal, threshold, rising=True):
     return t0 + (threshold - s0) * (t1 - t0) / (s1 - s0)
 
 
+def bin_means(time, signal, edges):
+    """Mean of a piecewise-linear record over each interval between edges.
+
+    The record's own time points carry it, so an edge shift finer than the
+    intervals still moves the means."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise ValueError("intervals reach outside the record")
+
+    # integral from the record's start to every edge, exact for straight segments
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (signal[1:] + signal[:-1]) * np.diff(time))])
+    index = np.clip(np.searchsorted(time, edges, side="right") - 1, 0, len(time) - 2)
+    at_edge = np.interp(edges, time, signal)
+    partial = 0.5 * (signal[index] + at_edge) * (edges - time[index])
+    return np.diff(area[index] + partial) / np.diff(edges)
+
+
 def find_slots(record, period, paths, end_margin=0.05):
     """Pass windows of every path after reset, with the output just before each slot ends.
 

@@ -56,23 +56,25 @@ wrdata tone.dat {RECORD}
 
 
 def record_window(record, fs_mhz, paths, sequence):
-    """The output at POINTS a slot over SLOTS slots, and the codes they play."""
+    """The output's mean over each of POINTS bins a slot for SLOTS slots, and the codes they play."""
     period = 1e-6 / fs_mhz
     found = slots.played_slots(record, fs_mhz, paths)
     slots.require_clean(found)
-    playing = [s for s in found if s.sample >= 0 and s.path == 0]
+
+    # The first bin of a slot holds the tail of the step from the slot before, so the
+    # window starts where that slot already plays the pattern, not a reset code.
+    playing = [s for before, s in zip(found, found[1:])
+               if s.path == 0 and before.sample >= 0 and before.sample == s.sample - 1]
     if not playing:
-        raise ValueError("no slot plays the pattern")
+        raise ValueError("no slot plays the pattern after a slot that plays it too")
     first = playing[0]
     start, stop = first.start, first.start + SLOTS * period
     if stop > record["time"][-1]:
         raise ValueError(f"record ends {(stop - record['time'][-1]) * 1e9:.2f} ns too early")
-    times = start + (np.arange(SLOTS * POINTS) + 0.5) * period / POINTS
-    output = np.interp(times, record["time"], record["out"])
+    bins = start + np.arange(SLOTS * POINTS + 1) * period / POINTS
+    output = slots.bin_means(record["time"], record["out"], bins)
     codes = [sequence[(first.sample + i) % len(sequence)] for i in range(SLOTS)]
-    inside = (record["time"] >= start) & (record["time"] <= stop)
-    t, i = record["time"][inside], record["idd"][inside]
-    idd = np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0])
+    idd = slots.bin_means(record["time"], record["idd"], [start, stop])[0]
     return output, codes, idd
 
 

@@ -21,18 +21,46 @@ def pulse(time, start, end, edge=EDGE):
     return np.minimum(rise, fall)
 
 
+def settled(time, tau):
+    """Unit step at time 0 through the output pole."""
+    return np.where(time > 0, -np.expm1(-np.maximum(time, 0) / tau), 0.0)
+
+
+def timing_tone_dbc(freq_hz, centre_hz, shift, tau, paths, fs_hz, points=16):
+    """Tone of one path late by shift in an N-path hold, against the carrier.
+
+    The late path's part of the output is delayed by shift, which leaves
+    (exp(-j 2 pi f shift) - 1) times a 1/N share of the signal at the tone, of
+    magnitude 2 |sin(pi f shift)| / N. Tone and carrier then pass through the
+    hold (sinc(f/fs)), the output pole (1/|1 + j 2 pi f tau|) and the mean over
+    a sixteenth of a slot (sinc(f/(points fs)))."""
+    def through(f):
+        return (abs(np.sinc(f / fs_hz)) / np.sqrt(1 + (2 * np.pi * f * tau) ** 2)
+                * abs(np.sinc(f / (points * fs_hz))))
+    share = 2 * abs(np.sin(np.pi * freq_hz * shift)) / paths
+    return 20 * np.log10(share * through(freq_hz) / through(centre_hz))
+
+
 def record(paths, fs_mhz, sequence, frames=16, release_slots=3, full_scale_ma=4.0,
            load_ohm=50.0, tau=5e-12, wrong_sample=None, late_code=None, polarity=1.0,
-           slot_error=None, overlap=0.0, points=40):
+           slot_error=None, overlap=0.0, points=40, skew=None, lag=0.0):
     """Ring, logic and output as the design intends, with optional faults.
 
     wrong_sample: (path, frame) whose slot plays the next frame's sample.
     late_code: (path, frame, ps) whose code changes that far into its own slot, every frame with None.
     slot_error: (path, lsb) added to that path's level in every slot.
-    overlap: seconds that each pass window stays open into the next slot."""
+    overlap: seconds that each pass window stays open into the next slot.
+    skew: (path, seconds) by which that path's output follows its pass window.
+    lag: seconds by which every path's output follows its pass window.
+    Each slot's level is a pulse of one period through the output pole, and the
+    time points include every step, as a simulator's breakpoints would."""
     period = 1e-6 / fs_mhz
     slots_total = frames * paths
-    time = np.arange(0, (slots_total + 1) * period, period / points)
+    steps = np.arange(slots_total) * period + RING_DELAY + lag
+    if skew:
+        steps[np.arange(slots_total) % paths == skew[0]] += skew[1]
+    time = np.union1d(np.arange(0, (slots_total + 1) * period, period / points),
+                      np.concatenate([steps, steps + period]))
     release = release_slots * period + 0.3 * period
     parallel = 1 / (1 / 50 + 1 / load_ohm)
     lsb = polarity * 2 * full_scale_ma * 1e-3 / 63 * parallel
@@ -50,7 +78,6 @@ def record(paths, fs_mhz, sequence, frames=16, release_slots=3, full_scale_ma=4.
     gates = np.zeros((4, len(time)))
     codes = np.zeros((4, len(time)))
     out = np.zeros_like(time)
-    level = 0.0
     for s in range(slots_total):
         path, f = s % paths, s // paths
         start = s * period + RING_DELAY
@@ -62,16 +89,13 @@ def record(paths, fs_mhz, sequence, frames=16, release_slots=3, full_scale_ma=4.
         target = lsb * code - lsb * 31.5
         if slot_error and slot_error[0] == path:
             target += slot_error[1] * lsb
-        inside = (time >= start) & (time < start + period)
-        out[inside] = target + (level - target) * np.exp(-(time[inside] - start) / tau)
-        level = target
+        out += target * (settled(time - steps[s], tau) - settled(time - steps[s] - period, tau))
 
         # code register of this path loads at the end of its previous slot
         change = start - (paths - 1) * period + LOGIC_DELAY
         if late_code and late_code[0] == path and late_code[1] in (f, None):
             change = start + late_code[2] * 1e-12
         codes[path] = np.where(time >= change, code, codes[path])
-    out[time < RING_DELAY] = 0.0
     rec["out"] = out
     for path in range(4):
         rec[f"gp{path}"] = VSUP * gates[path]

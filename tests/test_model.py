@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+import synthetic
 from elk_loom import model, spectrum
 
 FS4 = 1880.0
@@ -50,10 +51,9 @@ def test_pulse_width_error_gives_gain_tone():
     # A window wider by w on both ends carries w/T more charge a slot, which
     # the sampled record sees as a gain error of w/T on that path, shaped by
     # where in the slot the extra charge lies.
-    print("pass window of path 1 wider by 4 ps, 850 MHz")
+    print("pass window of path 1 wider by 4 ps, 850 MHz, 30 ps pole")
     width = 4e-12
     dac = model.ideal()
-    # a pole slow against the record's 16 points a slot, so that it samples the shift
     dac.tau_s = 30e-12
     dac.edges_s[4][1] += np.array([-width / 2, -width / 2, width / 2, width / 2])
     result = model.channel(dac, 850.0)
@@ -67,10 +67,9 @@ def test_pulse_width_error_gives_gain_tone():
 
 
 def test_skew_gives_timing_tone():
-    print("path 3 late by 2 ps, 850 MHz")
+    print("path 3 late by 2 ps, 850 MHz, 30 ps pole")
     shift = 2e-12
     dac = model.ideal()
-    # a pole slow against the record's 16 points a slot, so that it samples the shift
     dac.tau_s = 30e-12
     dac.edges_s[4][3] += shift
     result = model.channel(dac, 850.0)
@@ -79,6 +78,25 @@ def test_skew_gives_timing_tone():
         ratio = 2 * abs(np.sin(np.pi * tone.freq_mhz * 1e6 * shift)) / 4
         expected = 20 * np.log10(ratio * model.zoh_transfer(tone.freq_mhz, FS4) / model.zoh_transfer(centre, FS4))
         assert tone.level_dbc == pytest.approx(expected, abs=1.0)
+
+
+@pytest.mark.parametrize("tau", [0.0, 15e-12, 30e-12])
+@pytest.mark.parametrize("position", range(8))
+def test_one_picosecond_skew_at_every_grid_position(tau, position):
+    period = 1e-6 / FS4
+    common = position * period / model.POINTS / 8
+    print(f"path 2 late by 1 ps, edges {common * 1e12:.2f} ps after the clock, pole {tau * 1e12:.0f} ps")
+    dac = model.ideal()
+    dac.tau_s = tau
+    dac.edges_s[4][:] = common
+    dac.edges_s[4][2] += 1e-12
+    result = model.channel(dac, 850.0)
+    centre = result["freqs"][np.argmax(np.abs(result["spectrum"]))]
+    tones = gain_timing(result)
+    assert len(tones) == 3
+    for tone in tones:
+        expected = synthetic.timing_tone_dbc(tone.freq_mhz * 1e6, centre * 1e6, 1e-12, tau, 4, FS4 * 1e6)
+        assert tone.level_dbc == pytest.approx(expected, abs=0.3)
 
 
 @pytest.mark.parametrize("worse", [0, 3])
