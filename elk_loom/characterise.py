@@ -8,12 +8,12 @@ from . import linearity, model, ngspice, plan, slots
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 1 << model.BITS
-EDGE_CODE = 42
+EDGE_CODES = (8, 55)
 LEAD_SLOTS = 3
-FRAMES = 2
 AC_HZ = 1e9
 FIT_LIMIT_LSB = 0.5
 FRAME_AGREEMENT_S = 1e-12
+SETTLED_MIN_A = 20e-6
 
 INSTANCE = """Xdac clk nsel1 nsel0 hold hsel1 hsel0 iref
 + c00 c01 c02 c03 c04 c05 c06 c07 c08 c09 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19
@@ -44,6 +44,27 @@ def static_codes(codes):
     return "\n".join(lines) + "\n"
 
 
+def switched_codes(first, second):
+    """Every path at code first, then at code second from the time tswitch on."""
+    lines = []
+    for path in range(model.PATHS):
+        for cell, (before, after) in enumerate(zip(model.cell_bits(first), model.cell_bits(second))):
+            lines.append(f"Vcode{path}{cell} c{path}{cell} 0 pwl(0 {{vdd*{before}}} {{tswitch}} {{vdd*{before}}} "
+                         f"{{tswitch+40p}} {{vdd*{after}}})")
+    return "\n".join(lines) + "\n"
+
+
+def edge_schedule(paths, fs_mhz):
+    """Time of the code switch and end of the edge run (s).
+
+    The first code plays for a lead and one frame, and every slot of the
+    second code's frame starts at least two slots after the switch, whatever
+    the ring's phase, so every switch has settled before it passes."""
+    period = 1e-6 / fs_mhz
+    switch = (LEAD_SLOTS + paths + 1) * period
+    return switch, switch + (2 * paths + 2.5) * period
+
+
 def dc_deck(header, netlist):
     """The linearity deck's sweep of each held path."""
     body = (ROOT / "benches/linearity.sp").read_text()
@@ -51,20 +72,31 @@ def dc_deck(header, netlist):
     return top("elk_loom characterisation, held paths over 64 codes, DC", header, netlist) + body
 
 
+def pass_current(path, side):
+    return f"@n.xdac.xslice{path}.xpath.xpass{side}.nsg13_lv_nmos[ids]"
+
+
 def edge_deck(header, netlist, modes):
-    """Mux lines of every path in a short transient of each mode."""
+    """Mux lines, pass currents and output of every path in a short transient of each mode,
+    every path at the low edge code and then at the high one."""
     gates = " ".join(f"v(xdac.xslice{k}.gp) v(xdac.xslice{k}.gd)" for k in range(model.PATHS))
+    currents = " ".join(pass_current(k, side) for k in range(model.PATHS) for side in model.SIDES)
+    names = " ".join(f"pass{k}{side}" for k in range(model.PATHS) for side in model.SIDES)
+    lets = "\n".join(f"let pass{k}{side} = {pass_current(k, side)}"
+                      for k in range(model.PATHS) for side in model.SIDES)
     runs = []
     for paths, fs_mhz in modes:
-        stop = (LEAD_SLOTS + paths * FRAMES + 0.5) / (fs_mhz * 1e6)
+        switch, stop = edge_schedule(paths, fs_mhz)
         nsel1, nsel0 = {2: (0, 0), 3: (0, 1), 4: (1, 0)}[paths]
         runs.append(f"""alterparam fs={fs_mhz}e6
 alterparam nsel1v={nsel1}
 alterparam nsel0v={nsel0}
+alterparam tswitch={switch * 1e9:.4f}n
 reset
 tran 10p {stop * 1e9:.4f}n
-wrdata edges{paths}.dat v(clk) v(vdd) {gates}""")
-    return top("elk_loom characterisation, mux line crossings", header, netlist) + LINE + f"""
+{lets}
+wrdata edges{paths}.dat v(clk) v(vdd) v(outp) v(outn) {gates} {names}""")
+    return top("elk_loom characterisation, mux lines and pass currents at two codes", header, netlist) + LINE + f"""
 Vdd vdd 0 {{vdd}}
 Vnsel1 nsel1 0 {{vdd*nsel1v}}
 Vnsel0 nsel0 0 {{vdd*nsel0v}}
@@ -73,12 +105,13 @@ Vhsel1 hsel1 0 0
 Vhsel0 hsel0 0 0
 Vclock clocksource 0 pulse(0 {{vdd}} {{0.5/fs}} 30p 30p {{0.5/fs-30p}} {{1/fs}})
 Rclock clocksource clk 50
-{static_codes([EDGE_CODE] * model.PATHS)}
+{switched_codes(*EDGE_CODES)}
 .options method=gear reltol=3e-4 xtrtol=7 rshunt=1e10
-.param fs=1880e6 nsel1v=1 nsel0v=0
+.param fs=1880e6 nsel1v=1 nsel0v=0 tswitch=1n
 .ic v(xdac.xring.q0)={{vdd}} v(xdac.xring.qb0)=0 v(xdac.xring.q1)=0 v(xdac.xring.qb1)={{vdd}}
 + v(xdac.xring.q2)=0 v(xdac.xring.qb2)={{vdd}} v(xdac.xring.q3)=0 v(xdac.xring.qb3)={{vdd}}
-.save v(clk) v(vdd) {gates}
+.save v(clk) v(vdd) v(outp) v(outn) {gates}
+.save {currents}
 
 .control
 set wr_singlescale
@@ -179,54 +212,122 @@ def fit_cells(levels, r_set, r_clear):
     return solution[:model.CELLS], float(solution[model.CELLS]), polarity, worst
 
 
-def read_edges(path, paths, fs_mhz):
-    """Crossings of both lines of every path, after the clock edge of its own slot (s).
+def measured_frames(time, gate, half, period, paths, switch):
+    """Path 0's pass-on crossing that starts the frame measured at each code.
 
-    Each line must cross exactly once a frame in each direction in the last
-    FRAMES frames, at the same time in each, and the paths beyond N never.
-    Path 0's pass-on edge fixes which clock edge starts slot 0; every other
-    edge is placed against its own slot's edge, so a path that fires in
-    another path's slot keeps that error."""
+    The first code's frame is the last whose slots all start before the
+    switch, the second code's the last in the record whose slots all start
+    at least two slots after it."""
+    ons = slots.crossings(time, gate, half, True)
+    first = ons[(ons >= LEAD_SLOTS * period - 0.5 * period) & (ons + (paths - 1) * period < switch)]
+    second = ons[(ons >= switch + 2 * period) & (ons + paths * period <= time[-1] - 0.25 * period)]
+    if not len(first) or not len(second):
+        raise ValueError(f"path 0 passes {len(ons)} times, without a whole frame at each code")
+    return first[-1], second[-1]
+
+
+def place(phases, origin, period, frame, late):
+    """Times against the clock edge of their own slot, late edges against the slot's end."""
+    slot_start = origin + period * (np.arange(len(phases))[:, None] + late)
+    return (phases - slot_start + 0.5 * frame - 0.5 * period) % frame - 0.5 * frame + 0.5 * period
+
+
+def pass_edges(time, current, start, period):
+    """On and off edge of one side's current in the pass window that opens at start (s).
+
+    Each edge is where a step of the settled current would deliver the same
+    charge as the current does up to the slot's middle or from it on. The
+    current is clipped at its settled value first, because the overshoot of
+    the mux source node's charge is no edge; the slot means carry it."""
+    settled = slots.bin_means(time, current, [start + 0.5 * period, start + 0.8 * period])[0]
+    if settled < SETTLED_MIN_A:
+        raise ValueError(f"carries {settled * 1e6:.1f} uA in its window")
+    middle = start + 0.65 * period
+    share = np.minimum(current, settled) / settled
+    before, after = slots.bin_means(time, share, [start - 0.5 * period, middle, start + 1.5 * period])
+    on = middle - before * (middle - start + 0.5 * period)
+    off = middle + after * (start + 1.5 * period - middle)
+    for name, edge, low, high in (("on", on, -0.5, 0.6), ("off", off, 0.7, 1.5)):
+        if not start + low * period < edge < start + high * period:
+            raise ValueError(f"{name} edge {(edge - start) / period:.2f} of a slot from its start")
+    return on, off
+
+
+def read_edges(path, paths, fs_mhz):
+    """Line crossings, pass-current edges and slot means of every path at both edge codes.
+
+    Returns the crossings of both lines of every path after the clock edge of
+    its own slot (s), each side's on and off edge at each code, shape
+    (code, path, side, edge), and each path's mean output over its own slot at
+    each code, shape (code, path).
+
+    Each line must cross exactly once in each direction in each measured
+    frame, at the same time in both, and the paths beyond N never. Path 0's
+    pass-on edge fixes which clock edge starts slot 0; every other edge is
+    placed against its own slot's edge, so a path that fires in another path's
+    slot keeps that error."""
     lines = [f"v(xdac.xslice{k}.{line})" for k in range(paths) for line in ("gp", "gd")]
-    columns = slots.read_record(path, ("time", "v(clk)", "v(vdd)", *lines))
+    currents = [f"pass{k}{side}" for k in range(paths) for side in model.SIDES]
+    columns = slots.read_record(path, ("time", "v(clk)", "v(vdd)", "v(outp)", "v(outn)", *lines, *currents))
     time = columns["time"]
     half = 0.5 * float(np.median(columns["v(vdd)"]))
     period = 1e-6 / fs_mhz
     frame = paths * period
-    stop = time[-1] - 0.5 * period
-    start = stop - FRAMES * frame
+    switch, _ = edge_schedule(paths, fs_mhz)
+    starts = measured_frames(time, columns["v(xdac.xslice0.gp)"], half, period, paths, switch)
     clock = slots.crossings(time, columns["v(clk)"], half, True)
-    if len(clock) < FRAMES * paths:
+    if len(clock) < 2 * paths:
         raise ValueError(f"{path}: {len(clock)} clock edges")
     reference = clock[-1]
 
-    # Each crossing against the last clock edge, once a frame
-    found = np.zeros((paths, 4))
+    # Each crossing against the last clock edge, once in each frame
+    found = np.zeros((2, paths, 4))
+    opening = np.zeros((2, paths))
     for k in range(model.PATHS):
         gp, gd = columns[f"v(xdac.xslice{k}.gp)"], columns[f"v(xdac.xslice{k}.gd)"]
         if k >= paths:
-            if np.any(gp[time > start] > half):
+            if np.any(gp[time > starts[0] - 0.5 * period] > half):
                 raise ValueError(f"{path}: path {k} passes with {paths} paths")
             continue
         lines = ((gp, True), (gd, False), (gd, True), (gp, False))
         for e, (signal, rising) in enumerate(lines):
             times = slots.crossings(time, signal, half, rising)
-            times = times[(times > start) & (times <= stop)]
-            if len(times) != FRAMES:
-                raise ValueError(f"{path}: path {k} has {len(times)} {model.EDGE_NAMES[e]} crossings, "
-                                 f"expected {FRAMES}")
-            phases = (times - reference) % frame
-            if np.ptp(phases) > FRAME_AGREEMENT_S:
-                raise ValueError(f"{path}: path {k} {model.EDGE_NAMES[e]} moves {np.ptp(phases) * 1e12:.2f} ps "
-                                 "between frames")
-            found[k, e] = np.mean(phases)
+            for f, start in enumerate(starts):
+                inside = times[(times > start - 0.5 * period) & (times <= start - 0.5 * period + frame)]
+                if len(inside) != 1:
+                    raise ValueError(f"{path}: path {k} has {len(inside)} {model.EDGE_NAMES[e]} crossings "
+                                     f"at code {EDGE_CODES[f]}, expected 1")
+                found[f, k, e] = (inside[0] - reference) % frame
+                if e == 0:
+                    opening[f, k] = inside[0]
+            if abs(found[1, k, e] - found[0, k, e]) > FRAME_AGREEMENT_S:
+                raise ValueError(f"{path}: path {k} {model.EDGE_NAMES[e]} moves "
+                                 f"{abs(found[1, k, e] - found[0, k, e]) * 1e12:.2f} ps between frames")
 
     # Slot 0 starts at the clock edge before path 0's pass-on edge
-    origin = found[0, 0] - found[0, 0] % period
-    slot_start = origin + period * (np.arange(paths)[:, None] + np.array([0, 0, 1, 1])[None, :])
+    mean = np.mean(found, axis=0)
+    origin = mean[0, 0] - mean[0, 0] % period
     edges = np.zeros((model.PATHS, 4))
-    edges[:paths] = (found - slot_start + 0.5 * frame - 0.5 * period) % frame - 0.5 * frame + 0.5 * period
-    return edges
+    edges[:paths] = place(mean, origin, period, frame, np.array([0, 0, 1, 1]))
+
+    # Each side's current from its own pass window, and the output over each slot, at both codes
+    output = columns["v(outp)"] - columns["v(outn)"]
+    side_edges = np.zeros((2, model.PATHS, 2, 2))
+    means = np.zeros((2, model.PATHS))
+    for k in range(paths):
+        for side, name in enumerate(model.SIDES):
+            current = columns[f"pass{k}{name}"]
+            current = current * np.sign(current[np.argmax(np.abs(current))])
+            for f, start in enumerate(starts):
+                try:
+                    on, off = pass_edges(time, current, opening[f, k], period)
+                except ValueError as error:
+                    raise ValueError(f"{path}: side {name} of path {k} at code {EDGE_CODES[f]}: {error}") from None
+                phases = (np.array([[on, off]]) - reference) % frame
+                side_edges[f, k, side] = place(phases, origin + k * period, period, frame, np.array([0, 1]))[0]
+        for f, start in enumerate(starts):
+            means[f, k] = slots.bin_means(time, output, [start + k * period, start + (k + 1) * period])[0]
+    return edges, side_edges, means
 
 
 def read_noise(path):
@@ -261,8 +362,58 @@ def build(folder, modes):
                       r_empty=r_clear, r_full=r_set, tau_s=0.5 * (tau_p + tau_n),
                       noise_freq_hz=noise_freq, noise_v2_hz=noise_v2)
     for paths, fs_mhz in modes:
-        dac.edges_s[paths] = read_edges(folder / f"edges{paths}.dat", paths, fs_mhz)
+        edges, side_edges, means = read_edges(folder / f"edges{paths}.dat", paths, fs_mhz)
+        dac.edges_s[paths] = edges
+        dac.side_edges_s[paths] = fit_side_edges(dac, side_edges)
+        dac.dynamic_offset_v[paths], dac.dynamic_gain[paths] = fit_dynamic(dac, means, paths, fs_mhz)
     return dac, residuals
+
+
+def fit_side_edges(dac, side_edges):
+    """Each side's edges as a straight line in the share of full scale that the side carries.
+
+    side_edges holds the edges at the two edge codes, shape (code, path, side, edge);
+    the result is (path, side, edge, term), the edge at no current and its move per full scale."""
+    set_current, clear_current = dac.side_currents()
+    set_side = 1 if dac.polarity > 0 else 0
+    fit = np.zeros((model.PATHS, 2, 2, 2))
+    for k in range(model.PATHS):
+        full_scale = np.sum(dac.cells_a[k])
+        for side in range(2):
+            current = set_current[k] if side == set_side else clear_current[k]
+            share = current[list(EDGE_CODES)] / full_scale
+            slope = (side_edges[1, k, side] - side_edges[0, k, side]) / (share[1] - share[0])
+            fit[k, side, :, 1] = slope
+            fit[k, side, :, 0] = side_edges[0, k, side] - slope * share[0]
+    return fit
+
+
+def fit_dynamic(dac, means, paths, fs_mhz):
+    """Dynamic offset and gain of every path from its slot means at the two edge codes.
+
+    The model with its levels and edges gives slot means of its own; what the
+    transistors deliver beyond them is offset + gain * level on each path. Each
+    path's term reaches a little into its neighbours' slots, so the terms come
+    from solving with the model's own response to a unit term on each path."""
+    dynamic_offset = np.zeros(model.PATHS)
+    dynamic_gain = np.zeros(model.PATHS)
+    dac.dynamic_offset_v[paths] = np.zeros(model.PATHS)
+    dac.dynamic_gain[paths] = np.zeros(model.PATHS)
+
+    # Model's response to a unit term on each path
+    base = [model.slot_means(dac, [code] * paths, paths, fs_mhz) for code in EDGE_CODES]
+    response = np.zeros((paths, paths))
+    for k in range(paths):
+        dac.dynamic_offset_v[paths][k] = 1.0
+        response[:, k] = model.slot_means(dac, [EDGE_CODES[0]] * paths, paths, fs_mhz) - base[0]
+        dac.dynamic_offset_v[paths][k] = 0.0
+
+    # Terms at each code, then offset and gain
+    terms = [np.linalg.solve(response, means[f, :paths] - base[f]) for f in range(2)]
+    levels = dac.levels()[:paths][:, list(EDGE_CODES)]
+    dynamic_gain[:paths] = (terms[1] - terms[0]) / (levels[:, 1] - levels[:, 0])
+    dynamic_offset[:paths] = terms[0] - dynamic_gain[:paths] * levels[:, 0]
+    return dynamic_offset, dynamic_gain
 
 
 def run(folder, header, netlist, modes=plan.MODES):
@@ -292,4 +443,12 @@ def describe(dac, residuals, modes, out=print):
         for k in range(paths):
             times = " ".join(f"{name} {t * 1e12:.2f}" for name, t in zip(model.EDGE_NAMES, dac.edges_s[paths][k]))
             out(f"N={paths} path {k} edges (ps after its clock edge): {times}")
+        for k in range(paths):
+            for side, name in enumerate(model.SIDES):
+                on, off = dac.side_edges_s[paths][k, side]
+                out(f"N={paths} path {k} side {name} current (ps after its clock edge, and per full scale): "
+                    f"on {on[0] * 1e12:.2f} {on[1] * 1e12:+.2f}, off {off[0] * 1e12:.2f} {off[1] * 1e12:+.2f}")
+        for k in range(paths):
+            out(f"N={paths} path {k} dynamic offset {dac.dynamic_offset_v[paths][k] * 1e3:.3f} mV, "
+                f"dynamic gain {dac.dynamic_gain[paths][k] * 100:.3f} %")
 

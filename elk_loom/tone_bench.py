@@ -78,6 +78,11 @@ def record_window(record, fs_mhz, paths, sequence):
     return output, codes, idd
 
 
+def agreement_db(model_result, transistor_result):
+    """Largest interleaving tone of the model less the transistors', signed."""
+    return model_result["interleave_dbc"] - transistor_result["interleave_dbc"]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--centre", type=float, default=float(os.environ.get("CH", 850)))
@@ -123,7 +128,7 @@ def main(argv=None):
     print("model spurs on the same codes")
     spectrum.print_spurs(model_result)
     print(f"model_interleave_dbc = {model_result['interleave_dbc']:.2f}")
-    print(f"agreement_db = {model_result['interleave_dbc'] - result['interleave_dbc']:.2f}")
+    print(f"agreement_db = {agreement_db(model_result, result):.2f}")
 
 
 if __name__ == "__main__":

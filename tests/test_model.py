@@ -19,6 +19,13 @@ def gain_timing(result):
     return [s for s in result["spurs"] if s.label == "gain/timing"]
 
 
+def move_edges(dac, path, on, off, paths=4):
+    """Move the lines and both sides' currents of one path, on and off edges apart."""
+    dac.edges_s[paths][path] += np.array([on, on, off, off])
+    dac.side_edges_s[paths][path, :, 0, 0] += on
+    dac.side_edges_s[paths][path, :, 1, 0] += off
+
+
 @pytest.mark.parametrize("centre, expected", [(474.0, 57.0), (666.0, 58.1), (850.0, 58.8)])
 def test_ideal_six_bits_gives_white_quantisation(centre, expected):
     print(f"ideal six-bit DAC at {centre:g} MHz")
@@ -55,7 +62,7 @@ def test_pulse_width_error_gives_gain_tone():
     width = 4e-12
     dac = model.ideal()
     dac.tau_s = 30e-12
-    dac.edges_s[4][1] += np.array([-width / 2, -width / 2, width / 2, width / 2])
+    move_edges(dac, 1, -width / 2, width / 2)
     result = model.channel(dac, 850.0)
     period = 1e-6 / FS4
     centre = result["freqs"][np.argmax(np.abs(result["spectrum"]))]
@@ -71,7 +78,7 @@ def test_skew_gives_timing_tone():
     shift = 2e-12
     dac = model.ideal()
     dac.tau_s = 30e-12
-    dac.edges_s[4][3] += shift
+    move_edges(dac, 3, shift, shift)
     result = model.channel(dac, 850.0)
     centre = result["freqs"][np.argmax(np.abs(result["spectrum"]))]
     for tone in gain_timing(result):
@@ -88,8 +95,9 @@ def test_one_picosecond_skew_at_every_grid_position(tau, position):
     print(f"path 2 late by 1 ps, edges {common * 1e12:.2f} ps after the clock, pole {tau * 1e12:.0f} ps")
     dac = model.ideal()
     dac.tau_s = tau
-    dac.edges_s[4][:] = common
-    dac.edges_s[4][2] += 1e-12
+    for path in range(4):
+        move_edges(dac, path, common, common)
+    move_edges(dac, 2, 1e-12, 1e-12)
     result = model.channel(dac, 850.0)
     centre = result["freqs"][np.argmax(np.abs(result["spectrum"]))]
     tones = gain_timing(result)
@@ -97,6 +105,67 @@ def test_one_picosecond_skew_at_every_grid_position(tau, position):
     for tone in tones:
         expected = synthetic.timing_tone_dbc(tone.freq_mhz * 1e6, centre * 1e6, 1e-12, tau, 4, FS4 * 1e6)
         assert tone.level_dbc == pytest.approx(expected, abs=0.3)
+
+
+@pytest.mark.parametrize("path", [1, 3])
+def test_dynamic_offset_gives_formula_offset_tone(path):
+    # An offset o held for one slot in N is a pulse train of period N slots, whose
+    # tones at k fs/N carry o/N through the hold of one slot.
+    print(f"dynamic offset of 1 mV on path {path}, 850 MHz")
+    offset = 1e-3
+    dac = model.ideal()
+    dac.dynamic_offset_v[4][path] = offset
+    result = model.channel(dac, 850.0)
+    carrier = np.max(np.abs(result["spectrum"]))
+    tones = [s for s in result["spurs"] if s.label == "offset"]
+    assert [t.freq_mhz for t in tones] == pytest.approx([470.0, 940.0])
+    for tone in tones:
+        expected = 20 * np.log10(offset / 4 * model.zoh_transfer(tone.freq_mhz, FS4) / carrier)
+        assert tone.level_dbc == pytest.approx(expected, abs=0.3)
+
+
+def test_dynamic_gain_gives_gain_tone():
+    print("dynamic gain of 1 % on path 2, 850 MHz")
+    dac = model.ideal()
+    dac.dynamic_gain[4][2] = 0.01
+    result = model.channel(dac, 850.0)
+    centre = result["freqs"][np.argmax(np.abs(result["spectrum"]))]
+    for tone in gain_timing(result):
+        assert tone.level_dbc == pytest.approx(gain_tone_dbc(0.01, 4, tone.freq_mhz, centre, FS4), abs=0.5)
+
+
+def test_code_dependent_edge_is_not_a_skew_of_its_mean():
+    # With each side's edges late by s per full scale of the side's own current, the
+    # charge that a slot moves is R (I_set^2 - I_clear^2) s / I_fs = s times the path's
+    # level, so the path's timing tone is that of a skew of s, not of the mean s/2.
+    print("edges of path 2 late by 4 ps per full scale of each side's current, 850 MHz")
+    slope, tau = 4e-12, 15e-12
+    dac = model.ideal()
+    dac.tau_s = tau
+    dac.side_edges_s[4][2, :, :, 1] = slope
+    result = model.channel(dac, 850.0)
+    mean = model.ideal()
+    mean.tau_s = tau
+    move_edges(mean, 2, slope / 2, slope / 2)
+    skewed = model.channel(mean, 850.0)
+    centre = result["freqs"][np.argmax(np.abs(result["spectrum"]))]
+    for tone, skew_tone in zip(gain_timing(result), gain_timing(skewed)):
+        expected = synthetic.timing_tone_dbc(tone.freq_mhz * 1e6, centre * 1e6, slope, tau, 4, FS4 * 1e6)
+        print(f"{tone.freq_mhz:.1f} MHz: {tone.level_dbc:.2f} dBc, skew of the mean {skew_tone.level_dbc:.2f} dBc")
+        assert tone.level_dbc == pytest.approx(expected, abs=0.3)
+        assert tone.level_dbc - skew_tone.level_dbc == pytest.approx(20 * np.log10(2), abs=0.3)
+
+
+def test_slot_means_hold_each_path_at_its_code():
+    dac = model.ideal()
+    dac.tau_s = 15e-12
+    dac.dynamic_offset_v[4][3] = 2e-3
+    means = model.slot_means(dac, [8, 55, 8, 55], 4, FS4)
+    levels = dac.levels()
+    expected = [levels[0, 8], levels[1, 55], levels[2, 8], levels[3, 55] + 2e-3]
+    # the pole carries a little of each slot into the next
+    assert means == pytest.approx(expected, abs=0.05 * (levels[0, 55] - levels[0, 8]))
+    assert means[3] - means[1] == pytest.approx(2e-3, rel=0.05)
 
 
 @pytest.mark.parametrize("worse", [0, 3])
@@ -128,6 +197,6 @@ def test_levels_follow_the_cells():
 
 def test_edge_out_of_reach_fails():
     dac = model.ideal()
-    dac.edges_s[4][0, 3] = 2.2e-9
+    dac.side_edges_s[4][0, 1, 1, 0] = 2.2e-9
     with pytest.raises(ValueError):
         model.record(dac, [1, 2, 3, 4], 4, FS4)

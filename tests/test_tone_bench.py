@@ -67,6 +67,18 @@ def test_one_picosecond_skew_gives_its_closed_form_tone(lag_bins):
         assert tone.level_dbc == pytest.approx(expected, abs=0.3)
 
 
+@pytest.mark.parametrize("model_error, transistor_error, expected", [(0.02, 0.01, 6.02), (0.01, 0.02, -6.02)])
+def test_agreement_is_model_less_transistors(model_error, transistor_error, expected):
+    print(f"gain error of {model_error:.0%} on path 1 in the model, {transistor_error:.0%} in the transistors")
+    codes = np.array(SEQUENCE)
+
+    def analysed(error):
+        gain = np.where(np.arange(len(codes)) % 4 == 1, 1 + error, 1.0)
+        return spectrum.analyse(spectrum.zoh_record((codes - 31.5) * gain, 16), codes, 1880.0, 4, 85, 16)
+
+    assert tone_bench.agreement_db(analysed(model_error), analysed(transistor_error)) == pytest.approx(expected, abs=0.1)
+
+
 def test_short_record_fails():
     rec = tone_record()
     rec = {k: v[: len(v) // 2] for k, v in rec.items()}

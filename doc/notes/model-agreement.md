@@ -1,17 +1,35 @@
-# Model agreement on the fourth mismatch sample
+# Model agreement at 850 MHz
 
-In the clean-clone CI run the model's largest interleaving tone at 850 MHz agreed with the transistors' within the row's 3 dB on four of the five samples (-1.31, -1.65, +0.24 and +1.02 dB) and read 7.10 dB low on sample 4: the transistors gave -50.45 dBc at 560 MHz and -53.62 dBc at 90 MHz, the model -59.00 and -59.90 dBc. The row model_agreement therefore stays in signoff/pending.
+The row model_agreement compares the largest interleaving tone of the model with that of the transistors on the same codes and seed, at typ, over five mismatch samples. With both records taken as the mean over each sixteenth of a slot and the model's dynamic terms in place, every sample agrees within 1.5 dB, and the 470 MHz offset tone within 0.7 dB.
 
-## Cause
+## Figures
 
-The static parts agree. A fit of each path's late-slot output against its codes in the transistor record of sample 4 gives gains within 0.35 % of each other and offsets within 0.45 mV, and the model's DC levels give the same spread (0.36 % and 0.44 mV). The difference is in the timing. Sample 4's path 0 drops its dump line about 6 ps before the other paths, and the effective edge of that path depends on how the current divides between pass and dump during the overlap, which the model took as an even split. Re-running the characterisation's edge transient at seed 4 with the pass devices' drain currents saved showed that the effective edges also move with the code, by up to 4 ps between code 42 and code 63, because each output side switches its own share of the current through its own source node. The model's edges are taken at one static code, so a code-dependent edge, which is what the tone record sees, is missing.
+The figures below come from the five-sample tone run at typ (`signoff sim signoff/elk_loom.toml tone --corner typ --samples 5`), its records evaluated again offline with each version of the model. The landed model read points at the middle of each sixteenth of a slot, and its edges came from a transient at code 42.
 
-## Attempts
+| sample | transistors, points (dBc) | transistors, means (dBc) | landed model (dB) | model on means, static (dB) | model on means, dynamic (dB) |
+|---|---|---|---|---|---|
+| 1 | -53.98 | -54.58 | +0.23 | -0.68 | +1.48 |
+| 2 | -49.44 | -49.41 | -0.42 | -3.45 | +1.22 |
+| 3 | -51.08 | -51.06 | +1.30 | -0.85 | +0.65 |
+| 4 | -53.86 | -54.64 | -3.68 | -2.90 | -0.97 |
+| 5 | -47.88 | -47.91 | +1.02 | -0.11 | -0.46 |
 
-| attempt | edges of the model | agreement on sample 4 (dB) |
-|---|---|---|
-| 1 | both lines' crossings at half supply, even split in the overlap (as built, CI run) | -7.10 |
-| 2 | 50 % crossings of each path's total pass current, static code 42 (edge run at seed 4, offline) | -6.19 |
-| 3 | the same at static code 63 | -3.97 |
+Each agreement is the model less the transistors, the landed model against the transistors' points and the others against their means. On the model's own record the means move the largest tone by 0 to 3.0 dB against points (-55.26 against -53.75, -52.86 against -49.86, -51.90 against -49.78, -57.53 against -57.54 and -48.02 against -46.86 dBc).
 
-Attempts 2 and 3 were run on the characterisation folder of sample 4 from the CI run and are not in the committed model. The next step is an edge for each output side as a function of the current that the side carries, taken from two or three static codes, and the model's record built side by side. It is not built.
+The offset tone at 470 MHz (dBc):
+
+| sample | transistors | model, static | model, dynamic |
+|---|---|---|---|
+| 1 | -56.37 | -55.33 | -56.03 |
+| 2 | -55.41 | -66.35 | -55.52 |
+| 3 | -51.06 | -60.05 | -50.41 |
+| 4 | -68.23 | -57.53 | -68.51 |
+| 5 | -54.42 | -55.23 | -54.08 |
+
+## The tone window
+
+The clean-clone run's figures (-1.31, -1.65, +0.24, -7.10 and +1.02 dB) used a window that started at path 0's first slot that plays the pattern. The slot before it still plays the reset code 0, so the first bins of the window held the tail of a step of up to 30 LSB that belongs to no period of the record, which spread over every bin near -66 dBc. On sample 4 this alone put the transistors' 560 MHz tone at -50.45 dBc instead of -53.86 dBc, and most of the landed -7.10 dB. The window now starts at the first slot of path 0 whose preceding slot also plays the pattern, which the 188-slot record holds with 7.6 slots to spare.
+
+## Dynamic terms
+
+A held path's DC level is not what it delivers in its slot. At each handover the mux source node of each side moves, so each side's pass current overshoots by 1 to 1.5 mA for about 80 ps, and at the end of the window the dump device takes a side's current at its own line when the side carries little current, but only at the pass line's fall when it carries much. The effective off edge therefore moves by 30 to 40 ps per full scale of the side's current, and by up to 6 ps per full scale more on one path than on another. The model carries the timing as each side's edges, linear in the side's current, and the charge that the edges do not carry as each path's dynamic offset and gain, measured as the note Model characterisation runs describes under Edge run.
