@@ -129,6 +129,7 @@ def test_missing_crossing_fails(tmp_path, slot):
 
 
 def test_side_without_current_fails(tmp_path):
+    print("side p of path 3 carries nothing at the second code")
     currents = np.full((2, model.PATHS, 2), 2e-3)
     currents[1, 3, 0] = 0.0
     write_edges(tmp_path / "edges4.dat", 4, nominal(), currents=currents)
@@ -261,6 +262,7 @@ def test_model_comes_back_from_its_files(tmp_path, polarity):
 
 
 def test_model_without_an_edge_run_fails(tmp_path):
+    print("characterisation folder without its edge run")
     write_characterisation(tmp_path, 1.0, 25.0, 25.0)
     (tmp_path / "edges4.dat").unlink()
     with pytest.raises(OSError):

@@ -157,6 +157,7 @@ def test_code_dependent_edge_is_not_a_skew_of_its_mean():
 
 
 def test_slot_means_hold_each_path_at_its_code():
+    print("codes 8 and 55 in turn, a 2 mV dynamic offset on path 3")
     dac = model.ideal()
     dac.tau_s = 15e-12
     dac.dynamic_offset_v[4][3] = 2e-3
