@@ -25,7 +25,7 @@ SIDE_GAP = 4.0
 
 # wire widths (um)
 TRACK_W = 0.5
-DRAIN_BUS_W = 1.15
+DRAIN_BUS_W = 1.6
 DROP_W = 1.4
 TOP_STRAP_W = 0.85
 FOOT_STRAP_W = 0.4
@@ -33,6 +33,8 @@ LEG_W = 0.8
 SOURCE_BUS_H = 6.0
 LINE_H = 5.0
 PIN_LEG_W = 6.0
+NECK_W = 2.0
+TAIL_H = 1.0
 TRUNK_W = 20.0
 
 # worst DC currents (mA)
@@ -120,9 +122,10 @@ def hline(level, y, x1, x2, width=0.4):
 table = {}
 
 
-def part(name, key, current, nets=(), spread=None):
+def part(name, key, current, nets=(), spread=None, path=None):
+    """One element of a table entry; elements of one path (a drain net) add up along it."""
     entry = table.setdefault(name, {"nets": nets, "spread": spread, "items": {}})
-    return entry["items"].setdefault(key, {"current": current, "wires": [], "cuts": [], "segments": [], "factor": 1.0})
+    return entry["items"].setdefault(key, {"current": current, "wires": [], "cuts": [], "segments": [], "factor": 1.0, "path": path})
 
 
 def wire(level, x1, y1, x2, y2, into=None, along="y", length=None):
@@ -294,12 +297,12 @@ for row in range(10):
             contact(left - 0.365, y)
 
         # drain up to its own strap on Metal2
-        part("unit drain contacts", (row, column), UNIT_MA, ("drain",))["cuts"].append((0, unit_contacts))
-        strap = part("unit drain strap (Metal2)", (row, column), UNIT_MA, ("drain",))
+        part("unit drain contacts", (row, column), UNIT_MA, ("drain",), path=net)["cuts"].append((0, unit_contacts))
+        strap = part("unit drain strap (Metal2)", (row, column), UNIT_MA, ("drain",), path=net)
         wire(2, left + 0.05, drain_y - 0.15, left + UNIT_LEN - 0.05, drain_y + 0.15, strap, along="x")
         strap["factor"] = 0.5
         for index in range(8):
-            via(1, left + 0.5 + index * (UNIT_LEN - 1.0) / 7, drain_y, part("unit drain Via1", (row, column), UNIT_MA, ("drain",)))
+            via(1, left + 0.5 + index * (UNIT_LEN - 1.0) / 7, drain_y, part("unit drain Via1", (row, column), UNIT_MA, ("drain",), path=net))
         slot = slots.get((row, column), 4)
         tracks.append((net, slot_x(column, slot), drain_y, column))
 
@@ -343,6 +346,10 @@ for level in (2, 3, 4, 5):
 print("elk_path: switch row")
 BUS_TOP = VBN_LOW - 1.0
 bus_y = {f"drain{cell}": BUS_TOP - DRAIN_BUS_W / 2 - cell * BUS_PITCH for cell in range(10)}
+
+# Neighbouring drain buses alternate between Metal2 and Metal4, which keeps the
+# coupling between cells low while each bus is wider than the pitch.
+bus_level = {f"drain{cell}": 2 if cell % 2 == 0 else 4 for cell in range(10)}
 switch_top = BUS_TOP - 10 * BUS_PITCH - 2.0
 pairs = []
 for cell, units in enumerate(SWITCH_UNITS):
@@ -392,12 +399,12 @@ for cell, pcell, activ, stripes, polys, contacts in pairs:
 
         # sources up to the pair's strap, drains down to the strap at the foot
         stripe_ma = current / max(1, len(stripes) - 1) * inner
-        part("switch source contacts", (cell, side), stripe_ma, ("drain",))["cuts"].append((0, contacts))
+        part("switch source contacts", (cell, side), stripe_ma, ("drain",), path=f"drain{cell}")["cuts"].append((0, contacts))
         part(f"switch drain contacts, {net}", (cell, side), stripe_ma, (net,))["cuts"].append((0, contacts))
         for index, x in enumerate(xs):
             if index % 2 == 0:
                 metal(1, x - 0.145, switch_top - 0.75, x + 0.145, switch_top)
-                cuts(1, x - 0.1, switch_top - 0.7, x + 0.1, switch_top - 0.05, part("switch source Via1", (cell, side), current, ("drain",)))
+                cuts(1, x - 0.1, switch_top - 0.7, x + 0.1, switch_top - 0.05, part("switch source Via1", (cell, side), current, ("drain",), path=f"drain{cell}"))
             else:
                 metal(1, x - 0.145, switch_y - 0.7, x + 0.145, FOOT_TOP)
                 cuts(1, x - 0.1, switch_y - 0.65, x + 0.1, FOOT_TOP - 0.05, part(f"switch drain Via1, {net}", (cell, side), current, (net,)))
@@ -425,20 +432,20 @@ for cell, pcell, activ, stripes, polys, contacts in pairs:
             bus_points["nn"].append((leg_x, current))
 
     # source strap across the pair, and the drop from the cell's bus landing on all of it
-    strap = part("switch source strap (Metal2)", cell, current, ("drain",))
+    strap = part("switch source strap (Metal2)", cell, current, ("drain",), path=f"drain{cell}")
     wire(2, pair_left, switch_top - TOP_STRAP_W, pair_right, switch_top, strap, along="x", length=PAIR_GAP / 2 + width / 2)
     landing_left, landing_right = pair_left + 0.3, pair_right - 0.3
     metal(3, landing_left, switch_top - TOP_STRAP_W, landing_right, switch_top)
     cuts(2, landing_left + 0.05, switch_top - TOP_STRAP_W + 0.05, landing_right - 0.05, switch_top - 0.05,
-         part("drain drop Via2 at the strap", cell, current, ("drain",)))
+         part("drain drop Via2 at the strap", cell, current, ("drain",), path=f"drain{cell}"))
     net = f"drain{cell}"
     # The smallest pair's gate stacks sit close to the drop, which narrows it there.
     drop_w = min(DROP_W, math.floor(2 * (PAIR_GAP / 2 + width / 2 - 0.26 - 0.22) / 0.01) * 0.01)
     wire(3, centre - drop_w / 2, switch_top - TOP_STRAP_W, centre + drop_w / 2, bus_y[net],
-         part("drain drop (Metal3)", cell, current, ("drain",)), length=bus_y[net] - TOP_STRAP)
+         part("drain drop (Metal3)", cell, current, ("drain",), path=f"drain{cell}"), length=bus_y[net] - TOP_STRAP)
     metal(3, centre - 1.0, bus_y[net] - DRAIN_BUS_W / 2, centre + 1.0, bus_y[net] + DRAIN_BUS_W / 2)
-    landing = part("drain drop Via2 and Via3 in the bus", cell, current, ("drain",))
-    for level in (2, 3):
+    landing = part("drain drop Via2 or Via3 in the bus", cell, current, ("drain",), path=f"drain{cell}")
+    for level in (min(bus_level[net], 3),):
         cuts(level, centre - 0.95, bus_y[net] - DRAIN_BUS_W / 2 + 0.05, centre + 0.95, bus_y[net] + DRAIN_BUS_W / 2 - 0.05, landing)
 
 switch_left = gap_x(0) - PAIR_GAP / 2 - pairs[0][2].width()
@@ -454,12 +461,11 @@ for net, x, drain_y, column in tracks:
     end = bus_y.get(net, landing_y.get(net))
     key = (net, x, drain_y)
     metal(3, x - 0.355, drain_y - 0.2, x + 0.355, drain_y + 0.2)
-    cuts(2, x - 0.305, drain_y - 0.1, x + 0.305, drain_y + 0.1, part("unit track Via2 at the unit", key, UNIT_MA, ("drain",)))
+    cuts(2, x - 0.305, drain_y - 0.1, x + 0.305, drain_y + 0.1, part("unit track Via2 at the unit", key, UNIT_MA, ("drain",), path=net))
     wire(3, x - TRACK_W / 2, end - DRAIN_BUS_W / 2, x + TRACK_W / 2, drain_y + 0.2,
-         part("unit track (Metal3)", key, UNIT_MA, ("drain",)), length=drain_y - end)
-    # A drain bus is drawn on Metal2 and Metal4, so the track lands on both.
-    landing = part("unit track Via2 and Via3 in the bus", key, UNIT_MA, ("drain",))
-    for level in ((2, 3) if net in bus_y else (2,)):
+         part("unit track (Metal3)", key, UNIT_MA, ("drain",), path=net), length=drain_y - end)
+    landing = part("unit track Via2 or Via3 in the bus", key, UNIT_MA, ("drain",), path=net)
+    for level in (min(bus_level.get(net, 2), 3),):
         cuts(level, x - TRACK_W / 2 + 0.05, end - DRAIN_BUS_W / 2 + 0.05, x + TRACK_W / 2 - 0.05, end + DRAIN_BUS_W / 2 - 0.05, landing)
     if net in bus_points:
         bus_points[net].append((x, UNIT_MA))
@@ -467,11 +473,10 @@ for net, x, drain_y, column in tracks:
         drain_points[net].append((x, UNIT_MA))
 for cell, (net, y) in enumerate(bus_y.items()):
     xs = [x for x, _ in drain_points[net]] + [gap_x(cell)]
-    for level in (2, 4):
-        hline(level, y, min(xs) - 1.05, max(xs) + 1.05, width=DRAIN_BUS_W)
-    label(2, net, min(xs), y)
-    bus = part("drain bus (Metal2 and Metal4)", cell, CELL_MA[cell], ("drain",))
-    bus["segments"] = [((2, 4), DRAIN_BUS_W, length, current) for length, current in collect(drain_points[net], gap_x(cell) - 1.0, gap_x(cell) + 1.0)]
+    hline(bus_level[net], y, min(xs) - 1.05, max(xs) + 1.05, width=DRAIN_BUS_W)
+    label(bus_level[net], net, min(xs), y)
+    bus = part("drain bus (Metal2 or Metal4)", cell, CELL_MA[cell], ("drain",), path=net)
+    bus["segments"] = [((bus_level[net],), DRAIN_BUS_W, length, current) for length, current in collect(drain_points[net], gap_x(cell) - 1.0, gap_x(cell) + 1.0)]
 
 # mux, CABBAC on each side, gates at the foot
 # C is the off copy of the pass device, with its drain on the opposite output.
@@ -488,7 +493,7 @@ mux_y = mux_top - HALF_H
 
 # Bands across the fingers alternate source (s) and drain (d), so no stripe carries
 # more than the stretch up to its nearest band of its own.
-BANDS = [("s", 0.0, 1.3), ("d", 1.7, 3.0), ("s", 3.4, 4.7), ("d", 5.1, 6.4), ("s", 6.8, 8.1), ("d", 8.5, 9.8)]
+BANDS = [("s", 0.0, 1.0), ("d", 1.7, 2.7), ("s", 3.4, 4.4), ("d", 5.1, 6.1), ("s", 6.8, 7.8), ("d", 8.5, 9.5)]
 band_box = lambda low, high: (mux_top - high, mux_top - low)
 LINE_TOP = mux_y - 1.5
 line_box = {net: (LINE_TOP - index * (LINE_H + 0.8) - LINE_H, LINE_TOP - index * (LINE_H + 0.8)) for index, net in enumerate(("outp", "outn", "vdd"))}
@@ -505,6 +510,7 @@ def stretch(kind):
 
 
 mux_stubs = {"outp": [], "outn": [], "vdd": [], "gp": [], "gd": [], "vss": []}
+
 line_points = {"outp": [], "outn": [], "vdd": []}
 fingers = len(half_stripes) - 1
 stripe_ma = HALF_MA / fingers * 2
@@ -546,17 +552,17 @@ for side, (net, out, other) in enumerate((("np", "outp", "outn"), ("nn", "outn",
         # every stripe under Metal1 along its length, cut into its own bands
         for number, x in enumerate(xs):
             kind_of_stripe = "s" if number % 2 == 0 else "d"
-            metal(1, x - 0.145, mux_y, x + 0.145, mux_top)
             if carries:
                 name = "mux source" if kind_of_stripe == "s" else "mux drain"
                 nets = ("np", "nn") if kind_of_stripe == "s" else ("outp", "outn", "vdd")
                 run = part(f"{name} stripe (Metal1)", (key, number), stripe_ma * stretch(kind_of_stripe) / HALF_H, nets)
-                run["wires"].append((1, 0.29, stretch(kind_of_stripe)))
+                run["wires"].append((1, half_stripes[0].width(), stretch(kind_of_stripe)))
                 run["factor"] = 0.5
                 part(f"{name} contacts", (key, number), stripe_ma, nets)["cuts"].append((0, half_contacts))
             for band, low, high in BANDS:
                 if band == kind_of_stripe:
                     band_low, band_high = band_box(low, high)
+                    metal(1, x - 0.145, band_low, x + 0.145, band_high)
                     target = None
                     if carries:
                         target = part("mux source Via1" if band == "s" else "mux drain Via1", key, HALF_MA, ("np", "nn") if band == "s" else ("outp", "outn", "vdd"))
@@ -572,6 +578,8 @@ for side, (net, out, other) in enumerate((("np", "outp", "outn"), ("nn", "outn",
                      part("mux drain Via2", key, HALF_MA, ("outp", "outn", "vdd")) if carries else None)
         leg_top = band_box(*BANDS[1][1:])[1]
         line_low, line_high = line_box[drain]
+        if not carries:
+            line_low = line_high - TAIL_H
         wire(3, left + 0.1, line_low, left + HALF_W - 0.1, leg_top, leg, length=leg_top - (line_low + line_high) / 2)
         cuts(3, left + 0.15, line_low + 0.05, left + HALF_W - 0.15, line_high - 0.05,
              part("mux drain Via3", key, HALF_MA, ("outp", "outn", "vdd")) if carries else None)
@@ -599,25 +607,33 @@ for side, (net, out, other) in enumerate((("np", "outp", "outn"), ("nn", "outn",
         riser_fingers = [(low, high) for low, high in free if high > low]
     for name, cut_box in (("at the bus", (RISER_VIA_LOW[net], RISER_TOP[net] - 0.05)), ("at the mux", (mux_top + 0.05, PLATE_TOP - 0.05))):
         for low, high in riser_fingers:
-            cuts(2, side_left + low + 0.05, cut_box[0], side_left + high - 0.05, cut_box[1], part(f"riser Via2 {name}", net, SIDE_MA, ("np", "nn")))
-    riser = part("riser (Metal3)", net, SIDE_MA, ("np", "nn"))
-    run = (RISER_VIA_LOW[net] + RISER_TOP[net]) / 2 - (mux_top + PLATE_TOP) / 2
+            cuts(2, side_left + low + 0.05, cut_box[0], side_left + high - 0.05, cut_box[1], part(f"riser Via2 {name}", net, SIDE_MA, ("np", "nn"), path=net))
+    # np's riser crosses nn's bus, where each finger narrows to a neck to keep np off nn.
+    necks = []
     for low, high in riser_fingers:
-        wire(3, side_left + low, mux_top, side_left + high, RISER_TOP[net], riser, length=run)
+        x1, x2 = side_left + low, side_left + high
+        neck = min(high - low, NECK_W) if net == "np" else high - low
+        necks.append(neck)
+        metal(3, x1, mux_top, x2, PLATE_TOP)
+        metal(3, x1, RISER_VIA_LOW[net], x2, RISER_TOP[net])
+        metal(3, (x1 + x2) / 2 - neck / 2, PLATE_TOP, (x1 + x2) / 2 + neck / 2, RISER_VIA_LOW[net])
+    full = sum(high - low for low, high in riser_fingers)
+    ends = (RISER_TOP[net] - RISER_VIA_LOW[net]) / 2 + (PLATE_TOP - mux_top) / 2
+    part("riser (Metal3)", net, SIDE_MA, ("np", "nn"), path=net)["segments"] = [((3,), full, ends, SIDE_MA), ((3,), sum(necks), RISER_VIA_LOW[net] - PLATE_TOP, SIDE_MA)]
     sink = (side_left + riser_fingers[0][0], side_left + riser_fingers[-1][1])
     xs = [x for x, _ in bus_points[net]] + list(sink)
     bus_top = NP_TOP if net == "np" else NN_TOP
     metal(2, min(xs) - 1.0, bus_top - SOURCE_BUS_H, max(xs) + 1.0, bus_top)
     label(2, net, min(xs), bus_top - SOURCE_BUS_H / 2)
-    bus = part("source bus (Metal2)", net, SIDE_MA, ("np", "nn"))
+    bus = part("source bus (Metal2)", net, SIDE_MA, ("np", "nn"), path=net)
     bus["segments"] = [((2,), SOURCE_BUS_H, length, current) for length, current in collect(bus_points[net], *sink)]
 
     # lateral run in the ladder from the riser to the farthest half that carries
     spans = [(side_left + low, side_left + high) for low, high in riser_fingers]
     reach = max(min(0 if low <= left + HALF_W / 2 <= high else min(abs(left + HALF_W / 2 - low), abs(left + HALF_W / 2 - high)) for low, high in spans)
                 for left, kind in halves if kind != "C") + HALF_W / 2
-    ladder = part("source ladder (Metal2)", net, HALF_MA, ("np", "nn"))
-    ladder["wires"].append((2, 2.5 + 3 * 1.3, reach))
+    ladder = part("source ladder (Metal2)", net, HALF_MA, ("np", "nn"), path=net)
+    ladder["wires"].append((2, PLATE_TOP - mux_top + sum(high - low for band, low, high in BANDS if band == "s"), reach))
 
 lines_x = {}
 for net, (low, high) in line_box.items():
@@ -626,8 +642,11 @@ for net, (low, high) in line_box.items():
 pin_leg = {"outp": mux_left - 0.8 - PIN_LEG_W / 2, "outn": mux_left + mux_width + 0.8 + PIN_LEG_W / 2, "vdd": mux_left + mux_width / 2}
 for net, (low, high) in line_box.items():
     x = pin_leg[net]
-    span = [min(lines_x[net][0], x - PIN_LEG_W / 2), max(lines_x[net][1], x + PIN_LEG_W / 2)]
+    # Past the last half that carries current, the line only reaches the off copies.
+    carrying = [each for each, _, kind in line_points[net] if kind != "C"] + [x]
+    span = [min(carrying) - max(HALF_W, PIN_LEG_W) / 2, max(carrying) + max(HALF_W, PIN_LEG_W) / 2]
     metal(4, span[0], low, span[1], high)
+    metal(4, min(lines_x[net][0], span[0]), high - TAIL_H, max(lines_x[net][1], span[1]), high)
     label(4, net, span[0] + 0.5, (low + high) / 2)
 
     # line current from the carrying halves to the pin's leg, for either side passing or dumping
@@ -740,7 +759,7 @@ def judge(item):
 
 
 rows, problems = [], []
-net_drop = {net: 0.0 for net in BUDGET_MV}
+path_drop = {}
 vss_rise = vss_spread = 0.0
 for name, entry in table.items():
     judged = [(judge(item), item) for item in entry["items"].values() if item["current"] > 0]
@@ -757,7 +776,20 @@ for name, entry in table.items():
             vss_rise += worst_drop
             vss_spread += worst_drop if entry["spread"] == "full" else worst_drop - least if entry["spread"] == "range" else 0.0
         else:
-            net_drop[net] += worst_drop
+            worst_on = {}
+            for result, each in judged:
+                worst_on[each["path"]] = max(worst_on.get(each["path"], 0.0), result[2])
+            for path, drop in worst_on.items():
+                path_drop[(net, path)] = path_drop.get((net, path), 0.0) + drop
+
+# A net's drop is that of its worst path; rows without a path count on every path of the net.
+net_drop, worst_path = {}, {}
+for net in BUDGET_MV:
+    shared = path_drop.get((net, None), 0.0)
+    paths = {path: drop for (each, path), drop in path_drop.items() if each == net and path is not None and path not in BUDGET_MV}
+    shared += path_drop.get((net, net), 0.0)
+    worst_path[net] = max(paths, key=paths.get) if paths else None
+    net_drop[net] = shared + (paths[worst_path[net]] if paths else 0.0)
 
 print("elk_path: current table, worst DC current against the kit's limit, drop at the largest resistance")
 print(f"  {'entry':44s} {'drawn':30s} {'mA':>6s} {'share':>6s} {'drop mV':>8s}")
@@ -769,14 +801,13 @@ if vss_rise > VSS_RISE_MV:
 if vss_spread > VSS_SPREAD_MV:
     problems.append(f"current table: vss spread {vss_spread:.2f} mV over its {VSS_SPREAD_MV} mV budget")
 for net, drop in net_drop.items():
-    print(f"elk_path: {net} drop {drop:.2f} mV (budget {BUDGET_MV[net]})")
+    print(f"elk_path: {net} drop {drop:.2f} mV (budget {BUDGET_MV[net]})" + (f", worst on {worst_path[net]}" if worst_path[net] else ""))
     if drop > BUDGET_MV[net]:
         problems.append(f"current table: {net} drop {drop:.2f} mV over its {BUDGET_MV[net]} mV budget")
 risers = {}
 for net in ("np", "nn"):
     risers[net] = sum(CUT_OHM[2] / sum(number for _, number in table[f"riser Via2 {where}"]["items"][net]["cuts"]) for where in ("at the bus", "at the mux"))
-    wires = table["riser (Metal3)"]["items"][net]["wires"]
-    risers[net] += 1 / sum(width / (SHEET_OHM[level] * length) for level, width, length in wires)
+    risers[net] += judge(table["riser (Metal3)"]["items"][net])[2] / SIDE_MA
 print(f"elk_path: risers np {risers['np']:.3f} ohm, nn {risers['nn']:.3f} ohm")
 if abs(risers["np"] - risers["nn"]) > RISER_MATCH_OHM:
     problems.append(f"current table: risers differ by {abs(risers['np'] - risers['nn']):.2f} ohm")
