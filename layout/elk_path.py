@@ -35,7 +35,9 @@ LINE_H = 5.0
 PIN_LEG_W = 6.0
 NECK_W = 2.0
 TAIL_H = 1.0
-TRUNK_W = 20.0
+TRUNK_W = 28.0
+TRUNK_GAP = 3.0
+PIN_BAR_H = 6.0
 
 # worst DC currents (mA)
 UNIT_MA = 4.0 / 63
@@ -279,6 +281,10 @@ for row in range(10):
         if net is not None:
             stub = part("unit source stubs", (row, column), VSS_UNIT_MA, ("vss",))
             part("unit source contacts", (row, column), VSS_UNIT_MA, ("vss",))["cuts"].append((0, 2 * unit_contacts))
+        if net is not None:
+            inner = part("unit source stripes (Metal1, in the device)", (row, column), VSS_UNIT_MA, ("vss",))
+            inner["wires"] += [(1, unit_stripes[0].width(), UNIT_LEN)] * 2
+            inner["factor"] = 0.5
         for stripe in (stripe_y[0], stripe_y[-1]):
             y = bottom + stripe - y0(0)
             wire(1, left + UNIT_LEN - 0.1, y - 0.08, left + UNIT_LEN + 0.3, y + 0.08, stub if net else None, along="x")
@@ -704,16 +710,25 @@ drops["vbn"] = vbn_x
 hline(3, L_VSS, min(mux_stubs["vss"]) - 0.2, vss_x + 0.2)
 via(2, vss_x, L_VSS)
 
-# vss on TopMetal1: two bands over the array into a trunk down the right edge to the pin
-trunk_left, trunk_right = cell_right - 0.5 - TRUNK_W, cell_right - 0.5
+# vss on TopMetal1: two bands over the array into two trunk strips, each within the
+# 30 um that needs no slit, joined by the pin bar at the foot
+trunk_right = cell_right - 0.5
+trunks = [(trunk_right - TRUNK_W, trunk_right), (trunk_right - 2 * TRUNK_W - TRUNK_GAP, trunk_right - TRUNK_W - TRUNK_GAP)]
+trunk_left = trunks[-1][0]
 band = part("vss TopMetal1 over the array", 0, VSS_MA, ("vss",), spread="full")
 band["factor"] = 0.5
 for low, high in TOP_BANDS:
     wire(6, vss_strips[0][0] - 0.35, low, trunk_right, high, band, along="x", length=trunk_left - vss_strips[0][0])
-pin_y = bottom + 1.0
-wire(6, trunk_left, bottom, trunk_right, MESH_HIGH, part("vss TopMetal1 trunk", 0, VSS_MA, ("vss",)), length=(TOP_BANDS[0][0] + TOP_BANDS[0][1]) / 2 - pin_y)
-top.shapes(layout.layer(METAL[6], 25)).insert(pya.DText("vss", snap((trunk_left + trunk_right) / 2), snap(pin_y)))
-rect((METAL[6], 2), trunk_left, bottom, trunk_right, bottom + 2.0)
+for low, high in trunks:
+    metal(6, low, bottom, high, MESH_HIGH)
+metal(6, trunk_left, bottom, trunk_right, bottom + PIN_BAR_H)
+centres = [(low + high) / 2 for low, high in TOP_BANDS]
+part("vss TopMetal1 trunk", 0, VSS_MA, ("vss",))["segments"] = [
+    ((6,), 2 * TRUNK_W, centres[0] - bottom - PIN_BAR_H, VSS_MA), ((6,), 2 * TRUNK_W, centres[1] - centres[0], VSS_MA / 2)]
+pin_x = (trunk_left + trunk_right) / 2
+part("vss TopMetal1 pin bar", 0, VSS_MA / 2, ("vss",))["segments"] = [((6,), PIN_BAR_H, pin_x - (trunks[-1][0] + trunks[-1][1]) / 2, VSS_MA / 2)]
+top.shapes(layout.layer(METAL[6], 25)).insert(pya.DText("vss", snap(pin_x), snap(bottom + PIN_BAR_H / 2)))
+rect((METAL[6], 2), trunk_left, bottom, trunk_right, bottom + PIN_BAR_H)
 
 # pins along the foot
 for net, x in drops.items():
