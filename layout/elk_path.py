@@ -711,14 +711,17 @@ hline(3, L_VSS, min(mux_stubs["vss"]) - 0.2, vss_x + 0.2)
 via(2, vss_x, L_VSS)
 
 # vss on TopMetal1: two bands over the array into two trunk strips, each within the
-# 30 um that needs no slit, joined by the pin bar at the foot
-trunk_right = cell_right - 0.5
-trunks = [(trunk_right - TRUNK_W, trunk_right), (trunk_right - 2 * TRUNK_W - TRUNK_GAP, trunk_right - TRUNK_W - TRUNK_GAP)]
-trunk_left = trunks[-1][0]
+# 30 um that needs no slit, joined by the pin bar at the foot. The strips sit between
+# the output legs, so that outp and outn see the same TopMetal1.
+middle = mux_left + mux_width / 2
+trunks = [(middle - TRUNK_GAP / 2 - TRUNK_W, middle - TRUNK_GAP / 2), (middle + TRUNK_GAP / 2, middle + TRUNK_GAP / 2 + TRUNK_W)]
+trunk_left, trunk_right = trunks[0][0], trunks[-1][1]
+assert trunk_left > pin_leg["outp"] + PIN_LEG_W / 2 and trunk_right < pin_leg["outn"] - PIN_LEG_W / 2, "vss trunk over an output leg"
 band = part("vss TopMetal1 over the array", 0, VSS_MA, ("vss",), spread="full")
 band["factor"] = 0.5
+reach = max(trunk_left - vss_strips[0][0], vss_strips[-1][1] - trunk_right)
 for low, high in TOP_BANDS:
-    wire(6, vss_strips[0][0] - 0.35, low, trunk_right, high, band, along="x", length=trunk_left - vss_strips[0][0])
+    wire(6, vss_strips[0][0] - 0.35, low, vss_strips[-1][1] + 0.35, high, band, along="x", length=reach)
 for low, high in trunks:
     metal(6, low, bottom, high, MESH_HIGH)
 metal(6, trunk_left, bottom, trunk_right, bottom + PIN_BAR_H)
@@ -726,7 +729,7 @@ centres = [(low + high) / 2 for low, high in TOP_BANDS]
 part("vss TopMetal1 trunk", 0, VSS_MA, ("vss",))["segments"] = [
     ((6,), 2 * TRUNK_W, centres[0] - bottom - PIN_BAR_H, VSS_MA), ((6,), 2 * TRUNK_W, centres[1] - centres[0], VSS_MA / 2)]
 pin_x = (trunk_left + trunk_right) / 2
-part("vss TopMetal1 pin bar", 0, VSS_MA / 2, ("vss",))["segments"] = [((6,), PIN_BAR_H, pin_x - (trunks[-1][0] + trunks[-1][1]) / 2, VSS_MA / 2)]
+part("vss TopMetal1 pin bar", 0, VSS_MA / 2, ("vss",))["segments"] = [((6,), PIN_BAR_H, pin_x - (trunks[0][0] + trunks[0][1]) / 2, VSS_MA / 2)]
 top.shapes(layout.layer(METAL[6], 25)).insert(pya.DText("vss", snap(pin_x), snap(bottom + PIN_BAR_H / 2)))
 rect((METAL[6], 2), trunk_left, bottom, trunk_right, bottom + PIN_BAR_H)
 
