@@ -387,7 +387,6 @@ for cell, pcell, activ, stripes, polys, contacts in pairs:
     assert 2 * width + PAIR_GAP < COL_PITCH - 0.4, "switch pair wider than a column"
     pair_left, pair_right = centre - PAIR_GAP / 2 - width, centre + PAIR_GAP / 2 + width
     current = CELL_MA[cell]
-    source_stripes = (len(stripes) + 1) // 2
     inner = 2 if len(stripes) > 2 else 1
     for side, left in (("p", centre - PAIR_GAP / 2 - width), ("n", centre + PAIR_GAP / 2)):
         top.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(left - activ.left, switch_y - activ.bottom)))
@@ -414,8 +413,8 @@ for cell, pcell, activ, stripes, polys, contacts in pairs:
             else:
                 metal(1, x - 0.145, switch_y - 0.7, x + 0.145, FOOT_TOP)
                 cuts(1, x - 0.1, switch_y - 0.65, x + 0.1, FOOT_TOP - 0.05, part(f"switch drain Via1, {net}", (cell, side), current, (net,)))
-        reach = max(width, 1.3)
-        foot_left, foot_right = (left + width - reach, left + width) if side == "p" else (left, left + reach)
+        foot_width = max(width, 1.3)
+        foot_left, foot_right = (left + width - foot_width, left + width) if side == "p" else (left, left + foot_width)
         foot = part(f"switch drain strap (Metal2), {net}", (cell, side), current, (net,))
         wire(2, foot_left, FOOT_LOW, foot_right, FOOT_TOP, foot, along="x")
         foot["factor"] = 0.5
@@ -450,16 +449,15 @@ for cell, pcell, activ, stripes, polys, contacts in pairs:
     wire(3, centre - drop_w / 2, switch_top - TOP_STRAP_W, centre + drop_w / 2, bus_y[net],
          part("drain drop (Metal3)", cell, current, ("drain",), path=f"drain{cell}"), length=bus_y[net] - TOP_STRAP)
     metal(3, centre - 1.0, bus_y[net] - DRAIN_BUS_W / 2, centre + 1.0, bus_y[net] + DRAIN_BUS_W / 2)
-    landing = part("drain drop Via2 or Via3 in the bus", cell, current, ("drain",), path=f"drain{cell}")
-    for level in (min(bus_level[net], 3),):
-        cuts(level, centre - 0.95, bus_y[net] - DRAIN_BUS_W / 2 + 0.05, centre + 0.95, bus_y[net] + DRAIN_BUS_W / 2 - 0.05, landing)
+    cuts(min(bus_level[net], 3), centre - 0.95, bus_y[net] - DRAIN_BUS_W / 2 + 0.05, centre + 0.95, bus_y[net] + DRAIN_BUS_W / 2 - 0.05,
+         part("drain drop Via2 or Via3 in the bus", cell, current, ("drain",), path=f"drain{cell}"))
 
 switch_left = gap_x(0) - PAIR_GAP / 2 - pairs[0][2].width()
 switch_right = gap_x(9) + PAIR_GAP / 2 + pairs[9][2].width()
 cell_left, cell_right = min(switch_left, x0(0)) - 3.0, max(switch_right, x0(9) + COL_PITCH) + 4.5
 ptap(switch_left - 0.5, switch_top + 1.2, cell_right - 0.3, switch_top + 1.55)
 
-# drain tracks straight down the columns, two cuts at the unit and three in the bus
+# drain tracks straight down the columns, with a via array at each end
 print("elk_path: drain tracks")
 landing_y = {"np": NP_TOP - DRAIN_BUS_W / 2 - 0.05, "nn": NN_TOP - DRAIN_BUS_W / 2 - 0.05}
 drain_points = {net: [] for net in bus_y}
@@ -470,9 +468,8 @@ for net, x, drain_y, column in tracks:
     cuts(2, x - 0.305, drain_y - 0.1, x + 0.305, drain_y + 0.1, part("unit track Via2 at the unit", key, UNIT_MA, ("drain",), path=net))
     wire(3, x - TRACK_W / 2, end - DRAIN_BUS_W / 2, x + TRACK_W / 2, drain_y + 0.2,
          part("unit track (Metal3)", key, UNIT_MA, ("drain",), path=net), length=drain_y - end)
-    landing = part("unit track Via2 or Via3 in the bus", key, UNIT_MA, ("drain",), path=net)
-    for level in (min(bus_level.get(net, 2), 3),):
-        cuts(level, x - TRACK_W / 2 + 0.05, end - DRAIN_BUS_W / 2 + 0.05, x + TRACK_W / 2 - 0.05, end + DRAIN_BUS_W / 2 - 0.05, landing)
+    cuts(min(bus_level.get(net, 2), 3), x - TRACK_W / 2 + 0.05, end - DRAIN_BUS_W / 2 + 0.05, x + TRACK_W / 2 - 0.05, end + DRAIN_BUS_W / 2 - 0.05,
+         part("unit track Via2 or Via3 in the bus", key, UNIT_MA, ("drain",), path=net))
     if net in bus_points:
         bus_points[net].append((x, UNIT_MA))
     else:

@@ -107,7 +107,13 @@ about the centre. The drain tracks run straight down the columns to one row of s
 cell order. Below it, each side's pass (A) and dump (B) devices are interleaved ABBA between the
 two halves of an always-off copy of the pass device (C) whose drain is on the opposite output, so
 that the coupling of np and nn through the pass device's fingers reaches both outputs alike.
-Every pin leaves on the bottom edge. The cell is 110.5 um by 83.1 um.
+Every pin leaves on the bottom edge, vss on TopMetal1. The cell is 112.5 um by 108.8 um.
+
+Every wire, via array and contact group that carries DC current is drawn for twice its worst
+current, and the source rail holds the unit sources within 1 mV of the vss pin. `make layout`
+prints the current table that the script builds from what it drew, and stops when a share
+passes half of the kit's limit or a net's drop passes its budget. The note
+`doc/notes/layout-current.md` has the drawing, the budgets and the resistive extraction.
 
 Magic writes each finger as a device of its own, 410 in one path, which made every
 whole-circuit transient about three times slower. `layout/merge_fingers.py` merges fingers on
@@ -118,14 +124,15 @@ from the same `make layout` run, against the estimates that the schematic carrie
 
 | net | extracted wire (fF) | schematic estimate (fF) |
 |---|---|---|
-| np, nn | 93.7, 96.7 | 20 |
-| outp, outn (one path) | 48.4, 52.1 | 10 |
-| drain0, drain1, drain2 | 11.1, 16.5, 21.6 | 4, 6, 10 |
-| drain3 to drain9 | 35.3 to 38.5 | 18 |
+| np, nn | 184.7, 194.6 | 20 |
+| outp, outn (one path) | 93.0, 100.3 | 10 |
+| drain0, drain1, drain2 | 19.3, 29.1, 36.1 | 4, 6, 10 |
+| drain3 to drain9 | 59.2 to 66.8 | 18 |
 
-Most of the capacitance on np and nn sits between the Metal1 stripes inside the PCell fingers,
-which the estimates left out. About 16 fF of it couples np into outp and nn into outn through
-the pass device, and as much again into the opposite output through the off copy.
+Most of the capacitance on np and nn sits in the mux fingers, whose stripes and the source and
+drain bands across them interleave, which the estimates left out. About 26 fF of it couples np
+into outp and nn into outn through the pass device, and as much again into the opposite output
+through the off copy.
 
 ## The model
 

@@ -108,7 +108,7 @@ corner and seed, and the logic and flow rows elk_demux itself.
 
 ![elk_path](elk_path_layout.png)
 
-One path is drawn with the kit's PCells and extracted by Magic, 110.5 um by 83.1 um. The 63
+One path is drawn with the kit's PCells and extracted by Magic, 112.5 um by 108.8 um. The 63
 source units and a spare fill the middle 8 by 8 of a 10 by 10 array whose outer ring holds
 dummies, each thermometer cell point-symmetric about the centre. Every pin leaves on the bottom
 edge. `make layout` writes the GDS and this picture.
