@@ -42,7 +42,7 @@ Bbit8 b8 0 v = {vdd} * u(floor((v(code)+0.25)/8) - 5.5)
 Bbit9 b9 0 v = {vdd} * u(floor((v(code)+0.25)/8) - 6.5)
 
 * operating points of the held path
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(xdac.outp0) v(xdac.outn0) v(xdac.outp1) v(xdac.outn1) v(xdac.outp2) v(xdac.outn2) v(xdac.outp3) v(xdac.outn3)
 .save v(xdac.xslice0.xpath.np) v(xdac.xslice0.xpath.nn) v(xdac.xslice0.xpath.drain0) v(xdac.xslice0.xpath.drain1) v(xdac.xslice0.xpath.drain2) v(xdac.xslice0.xpath.drain3) v(xdac.xslice0.xpath.drain4) v(xdac.xslice0.xpath.drain5) v(xdac.xslice0.xpath.drain6) v(xdac.xslice0.xpath.drain7) v(xdac.xslice0.xpath.drain8) v(xdac.xslice0.xpath.drain9)
 .save @n.xdac.xslice0.xpath.xpassp.nsg13_lv_nmos[vdss] @n.xdac.xslice0.xpath.xpassn.nsg13_lv_nmos[vdss]
 .save @n.xdac.xslice0.xpath.xs0.nsg13_lv_nmos[vdss] @n.xdac.xslice0.xpath.xs1.nsg13_lv_nmos[vdss] @n.xdac.xslice0.xpath.xs2.nsg13_lv_nmos[vdss] @n.xdac.xslice0.xpath.xs3.nsg13_lv_nmos[vdss] @n.xdac.xslice0.xpath.xs4.nsg13_lv_nmos[vdss] @n.xdac.xslice0.xpath.xs5.nsg13_lv_nmos[vdss] @n.xdac.xslice0.xpath.xs6.nsg13_lv_nmos[vdss] @n.xdac.xslice0.xpath.xs7.nsg13_lv_nmos[vdss] @n.xdac.xslice0.xpath.xs8.nsg13_lv_nmos[vdss] @n.xdac.xslice0.xpath.xs9.nsg13_lv_nmos[vdss]
@@ -71,7 +71,7 @@ let source = 1
 alter @vhsel1[dc] = 0
 alter @vhsel0[dc] = 0
 dc vcode 0 63 63
-let mux = lesser(lesser(mux, (v(outp) - v(xdac.xslice0.xpath.np) - @n.xdac.xslice0.xpath.xpassp.nsg13_lv_nmos[vdss])[0]), (v(outn) - v(xdac.xslice0.xpath.nn) - @n.xdac.xslice0.xpath.xpassn.nsg13_lv_nmos[vdss])[1])
+let mux = lesser(lesser(mux, (v(xdac.outp0) - v(xdac.xslice0.xpath.np) - @n.xdac.xslice0.xpath.xpassp.nsg13_lv_nmos[vdss])[0]), (v(xdac.outn0) - v(xdac.xslice0.xpath.nn) - @n.xdac.xslice0.xpath.xpassn.nsg13_lv_nmos[vdss])[1])
 let switch = lesser(lesser(switch, (@n.xdac.xslice0.xpath.xp0.nsg13_lv_nmos[vdss] - v(xdac.xslice0.xpath.np) + v(xdac.xslice0.xpath.drain0))[0]), (@n.xdac.xslice0.xpath.xn0.nsg13_lv_nmos[vdss] - v(xdac.xslice0.xpath.nn) + v(xdac.xslice0.xpath.drain0))[1])
 let switch = lesser(lesser(switch, (@n.xdac.xslice0.xpath.xp1.nsg13_lv_nmos[vdss] - v(xdac.xslice0.xpath.np) + v(xdac.xslice0.xpath.drain1))[0]), (@n.xdac.xslice0.xpath.xn1.nsg13_lv_nmos[vdss] - v(xdac.xslice0.xpath.nn) + v(xdac.xslice0.xpath.drain1))[1])
 let switch = lesser(lesser(switch, (@n.xdac.xslice0.xpath.xp2.nsg13_lv_nmos[vdss] - v(xdac.xslice0.xpath.np) + v(xdac.xslice0.xpath.drain2))[0]), (@n.xdac.xslice0.xpath.xn2.nsg13_lv_nmos[vdss] - v(xdac.xslice0.xpath.nn) + v(xdac.xslice0.xpath.drain2))[1])
@@ -97,7 +97,7 @@ let source = lesser(source, vecmin(v(xdac.xslice0.xpath.drain9) - @n.xdac.xslice
 alter @vhsel1[dc] = 0
 alter @vhsel0[dc] = $&supply
 dc vcode 0 63 63
-let mux = lesser(lesser(mux, (v(outp) - v(xdac.xslice1.xpath.np) - @n.xdac.xslice1.xpath.xpassp.nsg13_lv_nmos[vdss])[0]), (v(outn) - v(xdac.xslice1.xpath.nn) - @n.xdac.xslice1.xpath.xpassn.nsg13_lv_nmos[vdss])[1])
+let mux = lesser(lesser(mux, (v(xdac.outp1) - v(xdac.xslice1.xpath.np) - @n.xdac.xslice1.xpath.xpassp.nsg13_lv_nmos[vdss])[0]), (v(xdac.outn1) - v(xdac.xslice1.xpath.nn) - @n.xdac.xslice1.xpath.xpassn.nsg13_lv_nmos[vdss])[1])
 let switch = lesser(lesser(switch, (@n.xdac.xslice1.xpath.xp0.nsg13_lv_nmos[vdss] - v(xdac.xslice1.xpath.np) + v(xdac.xslice1.xpath.drain0))[0]), (@n.xdac.xslice1.xpath.xn0.nsg13_lv_nmos[vdss] - v(xdac.xslice1.xpath.nn) + v(xdac.xslice1.xpath.drain0))[1])
 let switch = lesser(lesser(switch, (@n.xdac.xslice1.xpath.xp1.nsg13_lv_nmos[vdss] - v(xdac.xslice1.xpath.np) + v(xdac.xslice1.xpath.drain1))[0]), (@n.xdac.xslice1.xpath.xn1.nsg13_lv_nmos[vdss] - v(xdac.xslice1.xpath.nn) + v(xdac.xslice1.xpath.drain1))[1])
 let switch = lesser(lesser(switch, (@n.xdac.xslice1.xpath.xp2.nsg13_lv_nmos[vdss] - v(xdac.xslice1.xpath.np) + v(xdac.xslice1.xpath.drain2))[0]), (@n.xdac.xslice1.xpath.xn2.nsg13_lv_nmos[vdss] - v(xdac.xslice1.xpath.nn) + v(xdac.xslice1.xpath.drain2))[1])
@@ -123,7 +123,7 @@ let source = lesser(source, vecmin(v(xdac.xslice1.xpath.drain9) - @n.xdac.xslice
 alter @vhsel1[dc] = $&supply
 alter @vhsel0[dc] = 0
 dc vcode 0 63 63
-let mux = lesser(lesser(mux, (v(outp) - v(xdac.xslice2.xpath.np) - @n.xdac.xslice2.xpath.xpassp.nsg13_lv_nmos[vdss])[0]), (v(outn) - v(xdac.xslice2.xpath.nn) - @n.xdac.xslice2.xpath.xpassn.nsg13_lv_nmos[vdss])[1])
+let mux = lesser(lesser(mux, (v(xdac.outp2) - v(xdac.xslice2.xpath.np) - @n.xdac.xslice2.xpath.xpassp.nsg13_lv_nmos[vdss])[0]), (v(xdac.outn2) - v(xdac.xslice2.xpath.nn) - @n.xdac.xslice2.xpath.xpassn.nsg13_lv_nmos[vdss])[1])
 let switch = lesser(lesser(switch, (@n.xdac.xslice2.xpath.xp0.nsg13_lv_nmos[vdss] - v(xdac.xslice2.xpath.np) + v(xdac.xslice2.xpath.drain0))[0]), (@n.xdac.xslice2.xpath.xn0.nsg13_lv_nmos[vdss] - v(xdac.xslice2.xpath.nn) + v(xdac.xslice2.xpath.drain0))[1])
 let switch = lesser(lesser(switch, (@n.xdac.xslice2.xpath.xp1.nsg13_lv_nmos[vdss] - v(xdac.xslice2.xpath.np) + v(xdac.xslice2.xpath.drain1))[0]), (@n.xdac.xslice2.xpath.xn1.nsg13_lv_nmos[vdss] - v(xdac.xslice2.xpath.nn) + v(xdac.xslice2.xpath.drain1))[1])
 let switch = lesser(lesser(switch, (@n.xdac.xslice2.xpath.xp2.nsg13_lv_nmos[vdss] - v(xdac.xslice2.xpath.np) + v(xdac.xslice2.xpath.drain2))[0]), (@n.xdac.xslice2.xpath.xn2.nsg13_lv_nmos[vdss] - v(xdac.xslice2.xpath.nn) + v(xdac.xslice2.xpath.drain2))[1])
@@ -149,7 +149,7 @@ let source = lesser(source, vecmin(v(xdac.xslice2.xpath.drain9) - @n.xdac.xslice
 alter @vhsel1[dc] = $&supply
 alter @vhsel0[dc] = $&supply
 dc vcode 0 63 63
-let mux = lesser(lesser(mux, (v(outp) - v(xdac.xslice3.xpath.np) - @n.xdac.xslice3.xpath.xpassp.nsg13_lv_nmos[vdss])[0]), (v(outn) - v(xdac.xslice3.xpath.nn) - @n.xdac.xslice3.xpath.xpassn.nsg13_lv_nmos[vdss])[1])
+let mux = lesser(lesser(mux, (v(xdac.outp3) - v(xdac.xslice3.xpath.np) - @n.xdac.xslice3.xpath.xpassp.nsg13_lv_nmos[vdss])[0]), (v(xdac.outn3) - v(xdac.xslice3.xpath.nn) - @n.xdac.xslice3.xpath.xpassn.nsg13_lv_nmos[vdss])[1])
 let switch = lesser(lesser(switch, (@n.xdac.xslice3.xpath.xp0.nsg13_lv_nmos[vdss] - v(xdac.xslice3.xpath.np) + v(xdac.xslice3.xpath.drain0))[0]), (@n.xdac.xslice3.xpath.xn0.nsg13_lv_nmos[vdss] - v(xdac.xslice3.xpath.nn) + v(xdac.xslice3.xpath.drain0))[1])
 let switch = lesser(lesser(switch, (@n.xdac.xslice3.xpath.xp1.nsg13_lv_nmos[vdss] - v(xdac.xslice3.xpath.np) + v(xdac.xslice3.xpath.drain1))[0]), (@n.xdac.xslice3.xpath.xn1.nsg13_lv_nmos[vdss] - v(xdac.xslice3.xpath.nn) + v(xdac.xslice3.xpath.drain1))[1])
 let switch = lesser(lesser(switch, (@n.xdac.xslice3.xpath.xp2.nsg13_lv_nmos[vdss] - v(xdac.xslice3.xpath.np) + v(xdac.xslice3.xpath.drain2))[0]), (@n.xdac.xslice3.xpath.xn2.nsg13_lv_nmos[vdss] - v(xdac.xslice3.xpath.nn) + v(xdac.xslice3.xpath.drain2))[1])

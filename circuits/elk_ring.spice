@@ -30,8 +30,6 @@ XMckpc ckp ckr vdd vdd sg13_lv_pmos w=40u l=0.13u ng=14 m=1  $ ckp rises in 25 p
 XMckpd ckp holdn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  $ static, small
 XMckna ckn ckp vss vss sg13_lv_nmos w=16u l=0.13u ng=5 m=1  $ one gate after ckp, falls in 25 ps into about 250 fF
 XMcknb ckn ckp vdd vdd sg13_lv_pmos w=32u l=0.13u ng=11 m=1  $ rises one gate after ckp falls
-Cckp ckp vss 20f  $ estimated wire to the four drivers
-Cckn ckn vss 20f  $ estimated wire to the four drivers
 
 * frame clock
 * Five inversions delay the frame clock by 100 to 200 ps, because d0 settles later than
