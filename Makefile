@@ -8,7 +8,7 @@ CH ?= 850
 CORNER ?= typ
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test logic plan tone model sim layout flow corners signoff datasheet clean
+.PHONY: all test logic plan tone model sim layout floorplan flow corners signoff datasheet clean
 
 all: logic layout
 
@@ -45,6 +45,10 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/elk_path.py
 	$(SIGNOFF) extract layout/extract.toml elk_path
 	$(PYTHON) layout/merge_fingers.py build/extracted/elk_path.spice build/layout/elk_path.extracted.spice --schematic circuits/elk_path.spice
+
+# top-level floorplan, its branch table and picture, checked against the wire estimates
+floorplan:
+	$(PYTHON) layout/floorplan.py
 
 # elk_demux through the stock OpenROAD flow, timed in every mode, into build/flow
 flow:

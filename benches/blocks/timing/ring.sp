@@ -3,13 +3,18 @@
 .include ../../../circuits/elk_ring.spice
 .include ../../../circuits/elk_muxdrv.spice
 .include ../../../circuits/elk_load.spice
+.include ../../../circuits/elk_wires.spice
 
 * ring and drivers
 Xring clk hold nsel1 nsel0 arm0 arm1 arm2 arm3 ckp ckn frame load0 load1 load2 load3 vdd 0 elk_ring
-Xdrive0 arm0 ckp ckn hold hsel1 hsel0 0 0 gp0 gd0 vdd 0 elk_muxdrv
-Xdrive1 arm1 ckp ckn hold hsel1 hsel0 0 vdd gp1 gd1 vdd 0 elk_muxdrv
-Xdrive2 arm2 ckp ckn hold hsel1 hsel0 vdd 0 gp2 gd2 vdd 0 elk_muxdrv
-Xdrive3 arm3 ckp ckn hold hsel1 hsel0 vdd vdd gp3 gd3 vdd 0 elk_muxdrv
+Xdrive0 arm0 ckp0 ckn0 hold hsel1 hsel0 0 0 gp0 gd0 vdd 0 elk_muxdrv
+Xdrive1 arm1 ckp1 ckn1 hold hsel1 hsel0 0 vdd gp1 gd1 vdd 0 elk_muxdrv
+Xdrive2 arm2 ckp2 ckn2 hold hsel1 hsel0 vdd 0 gp2 gd2 vdd 0 elk_muxdrv
+Xdrive3 arm3 ckp3 ckn3 hold hsel1 hsel0 vdd vdd gp3 gd3 vdd 0 elk_muxdrv
+
+* top-level branches, as in elk_dac
+Xclock ckp ckn ckp0 ckp1 ckp2 ckp3 ckn0 ckn1 ckn2 ckn3 0 elk_clock_star
+Xoutput outp outn outp0 outp1 outp2 outp3 outn0 outn1 outn2 outn3 0 elk_output_star
 
 * supplies and pins
 * Vdd feeds the ring and the drivers alone, the mux pairs draw from Vdump and the line.
@@ -40,10 +45,10 @@ Cpadp outp 0 200f
 Cpadn outn 0 200f
 
 * mux pairs of each path, full scale on the p side and a keep-alive current on the n side
-* Each pass drain reaches outp through its own zero-volt source, which reads the path current.
-Vpass0 outp pass0 0
+* Each pass drain reaches its output branch through its own zero-volt source, which reads the path current.
+Vpass0 outp0 pass0 0
 XMpass0p pass0 gp0 sourcep0 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
-XMpass0n outn gp0 sourcen0 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
+XMpass0n outn0 gp0 sourcen0 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
 XMdump0p dump gd0 sourcep0 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
 XMdump0n dump gd0 sourcen0 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
 Isource0p sourcep0 0 4m
@@ -52,9 +57,9 @@ Csource0p sourcep0 0 1.5p
 Csource0n sourcen0 0 1.5p
 Cwirep0 gp0 0 20f
 Cwired0 gd0 0 20f
-Vpass1 outp pass1 0
+Vpass1 outp1 pass1 0
 XMpass1p pass1 gp1 sourcep1 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
-XMpass1n outn gp1 sourcen1 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
+XMpass1n outn1 gp1 sourcen1 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
 XMdump1p dump gd1 sourcep1 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
 XMdump1n dump gd1 sourcen1 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
 Isource1p sourcep1 0 4m
@@ -63,9 +68,9 @@ Csource1p sourcep1 0 1.5p
 Csource1n sourcen1 0 1.5p
 Cwirep1 gp1 0 20f
 Cwired1 gd1 0 20f
-Vpass2 outp pass2 0
+Vpass2 outp2 pass2 0
 XMpass2p pass2 gp2 sourcep2 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
-XMpass2n outn gp2 sourcen2 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
+XMpass2n outn2 gp2 sourcen2 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
 XMdump2p dump gd2 sourcep2 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
 XMdump2n dump gd2 sourcen2 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
 Isource2p sourcep2 0 4m
@@ -74,9 +79,9 @@ Csource2p sourcep2 0 1.5p
 Csource2n sourcen2 0 1.5p
 Cwirep2 gp2 0 20f
 Cwired2 gd2 0 20f
-Vpass3 outp pass3 0
+Vpass3 outp3 pass3 0
 XMpass3p pass3 gp3 sourcep3 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
-XMpass3n outn gp3 sourcen3 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
+XMpass3n outn3 gp3 sourcen3 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
 XMdump3p dump gd3 sourcep3 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
 XMdump3n dump gd3 sourcen3 0 sg13_lv_nmos w=140u l=0.13u ng=14 m=1
 Isource3p sourcep3 0 4m
@@ -99,6 +104,11 @@ Cwired3 gd3 0 20f
 set noaskquit
 setplot const
 let failures = 0
+
+* scale the clock branch of path 0, 1 for equal branches
+alterparam wire_clock_stretch=$&stretch
+echo clock branch of path 0 scaled by $&stretch
+
 foreach n 4 3 2
 
   * set the mode
@@ -158,6 +168,7 @@ foreach n 4 3 2
   let lo = vector(6) * 0 + 1e6
   let hi = vector(6) * 0 - 1e6
   let slowest = 0
+  let times = vector(24) * 0
   let k = 0
   while k < n
     let start = launch + k * period
@@ -179,6 +190,7 @@ foreach n 4 3 2
     let e[5] = (ioff - stop) * 1e12
     let j = 0
     while j < 6
+      let times[6 * k + j] = e[j]
       if e[j] < 0
         let const.failures = const.failures + 1
       end
@@ -240,6 +252,24 @@ foreach n 4 3 2
     let k = k + 1
   end
   let skew = hi - lo
+
+  * each line edge of every path against the mean of the active paths
+  let means = vector(4) * 0
+  let k = 0
+  while k < n
+    let means = means + times[6 * k, 6 * k + 3] / n
+    let k = k + 1
+  end
+  let k = 0
+  while k < n
+    let offset = times[6 * k, 6 * k + 3] - means
+    let gpon_ps = offset[0]
+    let gdoff_ps = offset[1]
+    let gpoff_ps = offset[2]
+    let gdon_ps = offset[3]
+    echo n$&n path $&k against the mean gp_on $&gpon_ps gd_off $&gdoff_ps gp_off $&gpoff_ps gd_on $&gdon_ps ps
+    let k = k + 1
+  end
   let skew_gp_on_ps = skew[0]
   let skew_gd_off_ps = skew[1]
   let skew_gp_off_ps = skew[2]

@@ -1,9 +1,11 @@
 #!/bin/sh
-# Run a timing block deck at one corner: run.sh DECK CORNER
+# Run a timing block deck at one corner: run.sh DECK CORNER [STRETCH]
 # CORNER is typ, slow_cold, slow_hot, fast_cold or typ_mismatch (ten seeds in the mismatch deck).
+# STRETCH scales the clock branch of path 0 in the ring deck (1.2 for 20 % longer), 1 by default.
 set -e
 deck=$(realpath "$1")
 corner=$2
+stretch=${3:-1}
 root=$(realpath "$(dirname "$0")/../../..")
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 osdi=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
@@ -22,6 +24,9 @@ esac
 # write the run folder
 name=$(basename "$deck" .sp)
 dir=$root/build/blocks/timing/$name.$corner
+if [ "$stretch" != 1 ]; then
+  dir=$dir.stretch$stretch
+fi
 mkdir -p "$dir"
 cat > "$dir/.spiceinit" <<INIT
 set num_threads=1
@@ -40,6 +45,7 @@ INIT
   echo ".temp $temp"
   echo ".param vdd=$vdd"
   echo ".csparam seeds=$seeds"
+  echo ".csparam stretch=$stretch"
   tail -n +2 "$deck" | sed "s|\.\./\.\./\.\./circuits/|$root/circuits/|"
 } > "$dir/run.sp"
 
