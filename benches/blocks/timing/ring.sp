@@ -105,9 +105,11 @@ set noaskquit
 setplot const
 let failures = 0
 
-* scale the clock branch of path 0, 1 for equal branches
-alterparam wire_clock_stretch=$&stretch
-echo clock branch of path 0 scaled by $&stretch
+* scale the clock branch of path 0 when run.sh sets a stretch
+if $?stretch
+  alterparam wire_clock_stretch=$stretch
+  echo clock branch of path 0 scaled by $stretch
+end
 
 foreach n 4 3 2
 

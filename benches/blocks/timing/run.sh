@@ -36,6 +36,7 @@ set numdgt=10
 osdi $osdi/psp103.osdi
 osdi $osdi/psp103_nqs.osdi
 osdi $osdi/r3_cmc.osdi
+set stretch=$stretch
 INIT
 {
   head -n 1 "$deck"
@@ -45,7 +46,6 @@ INIT
   echo ".temp $temp"
   echo ".param vdd=$vdd"
   echo ".csparam seeds=$seeds"
-  echo ".csparam stretch=$stretch"
   tail -n +2 "$deck" | sed "s|\.\./\.\./\.\./circuits/|$root/circuits/|"
 } > "$dir/run.sp"
 
