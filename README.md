@@ -29,6 +29,7 @@ the run folders elk_loom and elk_path under DIR instead).
 | `make test` | the tests of the measurement scripts, the plan, the patterns and the datasheet |
 | `make logic` | the Verilator library of elk_demux for d_cosim |
 | `make layout` | the drawn path, its extraction and the layout picture |
+| `make floorplan` | the top-level floorplan, its branch table and `doc/floorplan.png` |
 | `make plan` | the mode, the tones and the image of every channel centre |
 | `make tone CH=850` | the transistor tone at one corner, every spur labelled |
 | `make flow` | elk_demux through the stock OpenROAD flow, timed in every mode at the slow and fast corners |
@@ -185,12 +186,12 @@ the specification's ranges outside CI, in about 30 minutes on 8 cores.
 
 | folder | contents |
 |---|---|
-| circuits | one SPICE subcircuit a block; elk_slice and elk_dac are wiring only |
+| circuits | one SPICE subcircuit a block; elk_slice and elk_dac are wiring only, and elk_wires holds the top level's estimated branches |
 | rtl | elk_demux |
 | benches | ngspice testbenches of the sign-off, and block benches under blocks |
 | elk_loom | frequency plan, patterns, measurement scripts, the model and its characterisation, the logic bench, the flow script and the datasheet generator |
 | flow | the flow set-up and the timing constraints of elk_demux in each mode |
-| layout | the drawing script of elk_path, its extraction set-up and the finger merge |
+| layout | the drawing script of elk_path, its extraction set-up, the finger merge and the floorplan script |
 | signoff | the two sign-off configurations, the locked limits and the open items |
 | doc | design review, design notes, crossed corners and the layout picture |
 | tests | tests of the scripts, and the planted faults under faults |
