@@ -1,10 +1,24 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by readers who had only the
-specification and the plan, and again later by a second reading of the plan.
-Each finding below was fixed in the plan or the design. The last column names
-the test or run that covers it, and says where that part is not built yet.
+The plan was read against the specification before any design work, again
+after the first transistor cut, and a third time after the drawn path and the
+model were built. Each reading worked concrete cases by hand, with short numeric
+scripts and, in the third, from the built netlists and records. Each finding
+below was fixed in the plan. The last column names the test or run that covers
+it, and says where that part is not built yet.
+
+Still open:
+
+- R11 and R19 to R22: the codes still leave the logic at load[k] without a
+  latch at the switches, so the load-to-code bound misses at N=2 on the slow
+  corner (``elk_loom:spec:flow_setup_slack`` and ``flow`` in signoff/pending).
+  R19 to R22 are not built.
+- R24 to R28: the clearance rows, the dead-path checks of func and settle, the
+  worst-of tests, the datasheet's run names and the CI budget are not built
+  (``ci_time`` in signoff/pending).
+- R32: see ``elk_loom:spec:model_agreement`` in signoff/pending while it is
+  listed there.
 
 .. list-table::
    :header-rows: 1
@@ -168,3 +182,66 @@ the test or run that covers it, and says where that part is not built yet.
        the extracted path. Benches are made faster first, and a locked row's
        samples stay in CI.
      - .ci/run prints its wall and CPU time; the linearity deck sweeps only the held path, and the tone deck runs at reltol 3e-4 (doc/notes/tone-tolerance.md).
+   * - R23
+     - Tone and model records were sampled at points, 16 a slot. A 1 ps skew
+       on one path gave no timing tone at all with no output pole, and with a
+       15 ps pole read from 11 dB low to 8 dB high, depending on where the
+       edges fall on the grid.
+     - high
+     - Both records are the mean over each sixteenth of a slot, the
+       transistors' integrated from the simulator's own time points and the
+       model's from its step responses in closed form.
+     - tests/test_model.py and tests/test_tone_bench.py: a 1 ps skew on one
+       path at eight grid positions with poles of 0, 15 and 30 ps gives its
+       closed-form timing tone within 0.3 dB, in the model and through a
+       synthetic transistor record. The tone bench's records on five
+       samples, doc/notes/model-agreement.md.
+   * - R29
+     - The drawn path carried 4.4 mA through a 1 um Metal2 vss trunk and
+       single Via2 cuts on np, and 4.25 mA through 0.4 um dump and output
+       drops, 2 to 10 times the kit's current density. Extracted with
+       resistance, its full scale fell by 16.8 % at typ and 19.0 % at
+       slow_cold.
+     - high
+     - Every current-carrying wire, via array and contact group is drawn for
+       twice its worst DC current. The drawing script prints each one's share
+       of the kit's limit from what it drew and stops above 50 %.
+     - The current table of layout/elk_path.py (make layout), the planted
+       fault drop_single_cut in signoff/elk_path.toml, and the resistive
+       extraction in doc/notes/layout-current.md.
+   * - R30
+     - A 2 mV rise budget would move the full scale by 1.9 %, and 22 via cuts
+       at the kit's largest 20 ohm drop 4 mV at each change of layer.
+     - medium
+     - The unit sources sit within 1 mV of the vss pin and within 0.5 mV of
+       each other, via arrays are sized at the kit's largest resistance, and
+       the drawing script stops when a net's drop passes its budget.
+     - The drop column of the current table, and the resistive linearity and
+       full-scale runs at typ, slow_cold and slow_hot in
+       doc/notes/layout-current.md. The full scale falls by 1.03 % at
+       slow_cold against the 1 % that the rise budget aims at
+       (``rc_fullscale`` in signoff/pending).
+   * - R31
+     - The four slices met at ideal nodes, with one lumped capacitor on each
+       clock line. Drawn as a bus, the clock pair and the output taps would
+       add about 4 and 5 ps of systematic skew.
+     - high
+     - A quadrant floorplan with matched stars for the clock pair, the
+       outputs and vbn, each branch an estimated R and C in elk_dac
+       (doc/floorplan.md).
+     - benches/blocks/timing/ring.sp with equal branches at four corners and
+       with one clock branch 20 % longer at typ, and the tone at typ, in
+       doc/notes/timing-star-branches.md.
+   * - R32
+     - With both records averaged, the model's largest interleaving tone read
+       0.1 to 6.6 dB below the transistors' on five samples, and its 470 MHz
+       offset tone 7 to 12 dB away: a held path's DC level is not what it
+       delivers in its slot.
+     - high
+     - The edge run holds two static codes. Each path's mean slot output
+       against its DC level gives a dynamic offset and gain, and each side's
+       edges are taken as a function of its current.
+     - tests/test_model.py (a dynamic offset gives its offset tone at the
+       formula's level, a code-dependent edge gives the tone that a skew of
+       its mean does not), tests/test_characterise.py, and model_agreement on
+       five samples.

@@ -138,17 +138,21 @@ through the off copy.
 ## The model
 
 `elk_loom/model.py` is a numpy model of the whole DAC. Each path has the current of every source
-cell and an offset, and its output switches in and out in four half-steps at the crossings of its
-pass and dump lines (pass on, dump off, dump on, pass off), through the output pole. Each output
-side's resistance moves with the current it carries. The record is sampled like the transistor
-tone record, 16 points a slot, so the zero-order hold and its sinc droop are in it. Noise enters
+cell and an offset. Each output side of a path switches its own current on and off at edges that
+move with the current it carries, through the output pole, and each output side's resistance moves
+with that current too. What a path delivers in its slot beyond its DC level enters as that path's
+dynamic offset and gain. The record is the mean over each sixteenth of a slot, as the transistor
+tone record is, so the zero-order hold and its sinc droop are in it and an edge shift finer than
+the grid still shows. Noise enters
 the in-channel SNDR as a density taken from `.noise` of a held path, which is an estimate,
 because ngspice has no periodic noise analysis.
 
 The model takes its parameters from short runs of the same netlist at the corner and seed of the
 bench that calls it: the linearity deck's DC sweep of each held path, an AC and `.noise` run of the
-output, and a transient of a few frames in each mode for the line crossings
-(`elk_loom/characterise.py`). A crossing or a sweep point that is missing stops the run. The
+output, and a transient of a few frames in each mode that holds two static codes in turn
+(`elk_loom/characterise.py`). The transient gives each side's edges against its current from the
+pass devices' currents, and each path's mean slot output against its DC level at both codes gives
+its dynamic offset and gain. A crossing or a sweep point that is missing stops the run. The
 model bench prints what it was given and, for every channel centre, the in-channel SNDR and the
 largest interleaving tone. In-channel SNDR counts the DAC's own error in the channel, from the
 error record, plus the six-bit quantisation noise taken as white through the same hold, so an
