@@ -58,6 +58,8 @@ Full scale is the range of the differential output from code 0 to code 63 of a h
 
 At slow_cold the full scale falls by 1.03 % for a rise of 0.68 mV, more than the 1 % a millivolt that the plan assumes, and the drain wiring lowers every unit's VDS by about 4 mV as well (the source margin falls from 91.6 to 87.3 mV). Meeting 1 % there needs a lower rise or a lower drain drop than this drawing has, for example a vss pin on the TopMetal1 over the array instead of at the foot, which would remove the trunk's share of about a third of the rise.
 
+That change was tried once: the vss pin on the lower TopMetal1 band over the array, between the two strips, which were cut back to the array's height. DRC, LVS and both layout faults passed, and the current table's rise fell from 0.74 to 0.49 mV, but the resistive extraction put the unit sources 0.76 mV over the pin at slow_cold instead of 0.68 mV, and the full scale fell to 199.85 mV (-1.14 % against 202.15 mV with capacitance only), with nominal INL 0.027 LSB (runs `build/signoff/rc2_lin_rc_slow_cold` and `build/signoff/rc2_dcfs_rc_slow_cold`). The table's model and Magic disagree here by more than the 0.2 mV found below, so the drawing keeps the pin at the foot.
+
 Run folders: capacitance only, `build/signoff/rc_lin_c_typ`, `build/signoff/rc_lin_c_slow_cold` and `build/signoff/rc_dcfs_c_{typ,slow_cold,slow_hot}`; resistive, `build/signoff/rc_lin_rc_typ`, `build/signoff/rc_lin_rc_slow_cold` and `build/signoff/rc_dcfs_rc_{typ,slow_cold,slow_hot}`.
 
 The same extraction at the kit's largest values (Magic's `ngspice(hrhc)` style), with 4.4 mA drawn from the unit sources, puts them 0.92 mV over the vss pin with a spread of 0.29 mV, inside both budgets. The table's model gives 0.74 and 0.11 mV for the same case, so it reads about 0.2 mV low against Magic. Magic splits the wide TopMetal1 coarsely, and some of its array nodes sit lower than nodes beside the pin, so neither figure is better than about 0.2 mV.
