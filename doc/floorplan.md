@@ -80,8 +80,8 @@ the whole mux on Metal3. The path's outp and outn pins sit at the two ends of th
 apart, and branches taken from the pins would differ by that much between the two sides. The
 drawn path has no tap there yet.
 
-The clock branches are equal by construction, so they add delay (about 7.5 ps on every line edge
-at typ) but no skew. The output branches add 181 fF to each output side (four branches and the
+The clock branches are equal by construction, so they add delay (at typ 7.5 ps on the line edges
+fired by ckp and 15 ps on those fired by ckn) but no skew. The output branches add 181 fF to each output side (four branches and the
 pad run), which raises the output pole from 25 ohm x 325 to 434 fF (8 to 11 ps) to about
 25 ohm x 506 to 615 fF (13 to 15 ps), past the output pole in the Budgets of the elk-loom
 architecture. The skew and the tone with these loads are in the note "Star branches of the top
