@@ -91,7 +91,7 @@ muxdrv = blocks["elk_muxdrv"]
 muxdrv_box = (mux_x - muxdrv[0] / 2, BAND_HALF + 1.0, *muxdrv)
 swdrv = blocks["elk_swdrv"]
 swdrv_boxes = []
-for side, left in ((0, COLUMN_HALF + 0.2), (1, muxdrv_box[0] + muxdrv[0] + 1.0)):
+for left in (COLUMN_HALF + 0.2, muxdrv_box[0] + muxdrv[0] + 1.0):
     for index in range(5):
         row, column = divmod(index, 3)
         swdrv_boxes.append((left + column * swdrv[0], BAND_HALF + 1.0 + row * (swdrv[1] + 1.0), *swdrv))
