@@ -1,10 +1,10 @@
 * elk_wires
 
 * branch lengths and widths (um), from the floorplan
-.param wire_clock_length=90 wire_clock_width=1
-.param wire_output_length=129 wire_output_width=5
-.param wire_pad_length=132 wire_pad_width=5
-.param wire_vbn_length=95 wire_vbn_width=1
+.param wire_clock_length=114 wire_clock_width=1
+.param wire_output_length=165 wire_output_width=5
+.param wire_pad_length=158 wire_pad_width=5
+.param wire_vbn_length=141 wire_vbn_width=1
 
 * The clock branch to slice 0 is scaled by this factor, to show the skew of an unequal drawing.
 .param wire_clock_stretch=1
@@ -25,8 +25,8 @@
 
 * clock pair from the ring to the four elk_muxdrv
 .subckt elk_clock_star ckp ckn ckp0 ckp1 ckp2 ckp3 ckn0 ckn1 ckn2 ckn3 vss
-Rckp0 ckp ckp0 {wire_clock_r*wire_clock_stretch}  $ Metal3, 90 um by 1 um, 7.9 ohm
-Cckp0 ckp0 vss {wire_clock_c*wire_clock_stretch}  $ 18 fF, lumped at the elk_muxdrv end
+Rckp0 ckp ckp0 {wire_clock_r*wire_clock_stretch}  $ Metal3, 114 um by 1 um, 10.0 ohm
+Cckp0 ckp0 vss {wire_clock_c*wire_clock_stretch}  $ 23 fF, lumped at the elk_muxdrv end
 Rckp1 ckp ckp1 {wire_clock_r}  $ as Rckp0
 Cckp1 ckp1 vss {wire_clock_c}  $ as Cckp0
 Rckp2 ckp ckp2 {wire_clock_r}  $ as Rckp0
@@ -45,8 +45,8 @@ Cckn3 ckn3 vss {wire_clock_c}  $ as Cckp0
 
 * outputs from the four mux taps to the centre, then one pair to the pads
 .subckt elk_output_star outp outn outp0 outp1 outp2 outp3 outn0 outn1 outn2 outn3 vss
-Routp0 outp0 outpc {wire_output_r}  $ TopMetal1, 129 um by 5 um over a Metal5 shield, 0.46 ohm
-Coutp0 outp0 vss {wire_output_c}  $ 36 fF, lumped at the mux tap
+Routp0 outp0 outpc {wire_output_r}  $ TopMetal1, 165 um by 5 um over a Metal5 shield, 0.59 ohm
+Coutp0 outp0 vss {wire_output_c}  $ 46 fF, lumped at the mux tap
 Routp1 outp1 outpc {wire_output_r}  $ as Routp0
 Coutp1 outp1 vss {wire_output_c}  $ as Coutp0
 Routp2 outp2 outpc {wire_output_r}  $ as Routp0
@@ -61,16 +61,16 @@ Routn2 outn2 outnc {wire_output_r}  $ as Routp0
 Coutn2 outn2 vss {wire_output_c}  $ as Coutp0
 Routn3 outn3 outnc {wire_output_r}  $ as Routp0
 Coutn3 outn3 vss {wire_output_c}  $ as Coutp0
-Rpadp outpc outp {wire_pad_r}  $ TopMetal1, 132 um by 5 um from the centre to the pad edge, 0.48 ohm
-Cpadp outp vss {wire_pad_c}  $ 37 fF, lumped at the pad with the back-termination
+Rpadp outpc outp {wire_pad_r}  $ TopMetal1, 158 um by 5 um from the centre to the pad edge, 0.57 ohm
+Cpadp outp vss {wire_pad_c}  $ 44 fF, lumped at the pad with the back-termination
 Rpadn outnc outn {wire_pad_r}  $ as Rpadp
 Cpadn outn vss {wire_pad_c}  $ as Cpadp
 .ends elk_output_star
 
 * gate line from the bias to each slice
 .subckt elk_vbn_star vbn vbn0 vbn1 vbn2 vbn3 vss
-Rvbn0 vbn vbn0 {wire_vbn_r}  $ Metal4, 95 um by 1 um between vss shields, 8.4 ohm, meandered to the far branches' length
-Cvbn0 vbn0 vss {wire_vbn_c}  $ 19 fF, lumped at the slice
+Rvbn0 vbn vbn0 {wire_vbn_r}  $ Metal4, 141 um by 1 um between vss shields, 12.4 ohm, meandered to the far branches' length
+Cvbn0 vbn0 vss {wire_vbn_c}  $ 28 fF, lumped at the slice
 Rvbn1 vbn vbn1 {wire_vbn_r}  $ as Rvbn0, the far side of the ring
 Cvbn1 vbn1 vss {wire_vbn_c}  $ as Cvbn0
 Rvbn2 vbn vbn2 {wire_vbn_r}  $ as Rvbn1

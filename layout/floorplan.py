@@ -8,11 +8,11 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT_PNG = ROOT / "doc/floorplan.png"
 
 # drawn path, as printed by make layout, and its parts in its own frame (pin edge at y = 0)
-PATH = (110.5, 83.1)
-ARRAY = (2.3, 45.3, 100.2, 35.5)
-SWITCHES = (10.3, 24.3, 98.0, 1.9)
-MUX = (21.2, 6.8, 62.4, 10.4)
-MUX_TAP_Y = 5.3
+PATH = (112.5, 108.8)
+ARRAY = (2.3, 71.0, 100.2, 35.5)
+SWITCHES = (10.3, 50.0, 98.0, 1.9)
+MUX = (21.2, 22.0, 62.4, 10.4)
+MUX_TAP_Y = 18.2
 VBN_PIN_X = 0.5
 
 # placement (um): routing band along the horizontal axis, driver channel under each path

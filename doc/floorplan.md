@@ -1,6 +1,6 @@
 # Floorplan of elk_dac
 
-elk_dac is a square of 264 um. The four slices (`elk_slice`: one `elk_path`, its ten `elk_swdrv`
+elk_dac is a square of 316 um. The four slices (`elk_slice`: one `elk_path`, its ten `elk_swdrv`
 and its `elk_muxdrv`) fill the four quadrants and are mirrored about both axes, so every slice
 sees the same wiring. Slice 0 sits in the upper right quadrant, slice 1 in the upper left, slice 2
 in the lower left and slice 3 in the lower right. `elk_ring` and `elk_bias` sit at the centre.
@@ -25,13 +25,13 @@ it, under their switch pins. The switch lines of cells 3 to 6, whose pins lie ab
 
 | part of a slice | size (um) | source |
 |---|---|---|
-| elk_path | 110.5 x 83.1 | drawn, as printed by `make layout` |
+| elk_path | 112.5 x 108.8 | drawn, as printed by `make layout` |
 | unit array with its dummy ring | 100.2 x 35.5 | drawn |
 | switch row | 98.0 x 1.9 | drawn, devices only |
 | mux pairs, CABBAC on each side | 62.4 x 10.4 | drawn |
 | elk_muxdrv | 56.0 x 32.1 (1795 um2) | estimate |
 | elk_swdrv, ten of them | 8.0 x 9.2 each (74 um2) | estimate |
-| slice, path and driver channel | 110.5 x 117.1 | |
+| slice, path and driver channel | 112.5 x 142.8 | |
 
 The drawn path has its mux pairs in the middle of its pin edge, centred 52.4 um from its inner
 side. The pairs therefore sit at the middle of the slice's inner edge, not at its inner corner.
@@ -50,7 +50,7 @@ wiring. The switch driver's latch is not in the estimate yet.
 | elk_bias | 15.0 x 13.9 (208 um2), estimate | beside the ring on the horizontal axis |
 | decoupling of vbn | four cap_cmim plates of 15.0 x 62.4 um | in the column, one beside each slice's vbn pin |
 
-The column between the left and right slices is 43.2 um wide and the routing band along the
+The column between the left and right slices is 90.6 um wide and the routing band along the
 horizontal axis 30 um high. The schematic's decoupling is one 60 x 60 um cap_cmim (5.4 pF) in
 `elk_bias`, which the floorplan splits into four plates of 1.35 pF, one at the end of each vbn
 branch. The netlist keeps the whole capacitor in `elk_bias`, at the hub end of the branches.
@@ -61,10 +61,10 @@ between them and the capacitor should change little, but this is not checked.
 
 | branch | count | layer | width (um) | length (um) | R (ohm) | C (fF) | route |
 |---|---|---|---|---|---|---|---|
-| ckp and ckn, ring to each elk_muxdrv | 8 | Metal3 | 1 | 90 | 7.92 | 18.0 | from the ring's drivers along the band, 10 um off the axis, then up into the driver, ckp and ckn side by side between vss shields |
-| outp and outn, each mux tap to the centre | 8 | TopMetal1 | 5 | 129 | 0.46 | 36.1 | from the middle of the path's outp and outn lines in the mux, down over the driver and along the band 4 um off the axis, over a Metal5 vss shield |
-| outp and outn, centre to the pad edge | 2 | TopMetal1 | 5 | 132 | 0.48 | 37.0 | down the column between the lower decoupling plates |
-| vbn, bias to each slice | 4 | Metal4 | 1 | 95 | 8.36 | 19.0 | along the column beside the ring to each vbn pin between vss shields, the two right-hand branches meandered to the length of the left-hand ones |
+| ckp and ckn, ring to each elk_muxdrv | 8 | Metal3 | 1 | 114 | 10.03 | 22.8 | from the ring's drivers along the band, 10 um off the axis, then up into the driver, ckp and ckn side by side between vss shields |
+| outp and outn, each mux tap to the centre | 8 | TopMetal1 | 5 | 165 | 0.59 | 46.2 | from the middle of the path's outp and outn lines in the mux, down over the driver and along the band 4 um off the axis, over a Metal5 vss shield |
+| outp and outn, centre to the pad edge | 2 | TopMetal1 | 5 | 158 | 0.57 | 44.2 | down the column between the lower decoupling plates |
+| vbn, bias to each slice | 4 | Metal4 | 1 | 141 | 12.41 | 28.2 | along the column beside the ring to each vbn pin between vss shields, the two right-hand branches meandered to the length of the left-hand ones |
 
 R is the kit's typical sheet resistance (Metal3 and Metal4 88 mOhm/sq, TopMetal1 18 mOhm/sq)
 times the squares. C is 0.2 fF/um for a line 1 um wide, plus 0.02 fF/um2 of plate to the shield
@@ -80,9 +80,14 @@ the whole mux on Metal3. The path's outp and outn pins sit at the two ends of th
 apart, and branches taken from the pins would differ by that much between the two sides. The
 drawn path has no tap there yet.
 
-The clock branches are equal by construction, so they add delay (at typ 7.5 ps on the line edges
-fired by ckp and 15 ps on those fired by ckn) but no skew. The output branches add 181 fF to each output side (four branches and the
-pad run), which raises the output pole from 25 ohm x 325 to 434 fF (8 to 11 ps) to about
-25 ohm x 506 to 615 fF (13 to 15 ps), past the output pole in the Budgets of the elk-loom
-architecture. The skew and the tone with these loads are in the note "Star branches of the top
-level".
+The clock branches are equal by construction, so they add delay but no skew (at typ 7.5 ps on
+the line edges fired by ckp and 15 ps on those fired by ckn, with the 90 um branches of the
+first drawing's floorplan). The output branches add 229 fF to each output side (four branches
+and the pad run), and the redrawn path's mux adds about 45 fF on each output of each path. The
+output pole therefore moves from 25 ohm x 325 to 434 fF (8 to 11 ps) to about 25 ohm x 730 to
+840 fF (18 to 21 ps), past the output pole in the Budgets of the elk-loom architecture. The skew
+and the tone with these loads are in the note "Star branches of the top level".
+
+The redrawn path is 25.7 um taller than the first drawing, and the column between the slices
+follows its height, so the column is wider than the ring needs. A slice whose driver channel
+sits beside the path instead of under it would win that back.

@@ -128,3 +128,10 @@ drop. At typ (`signoff sim`, `build/signoff/headroom_typ`) it gives 341.91, 128.
 for the mux, switch and source margins. linearity at typ (`build/signoff/linearity_typ`) gives an
 INL of 0.0095 LSB and a DNL of 0.0025 LSB on every path. func, settle and the other corners were
 not run with the branches.
+
+## Branch lengths of the redrawn path
+
+The figures above were run with the branches of the first drawing's floorplan (clock 90 um,
+output 129 um, pad run 132 um, vbn 95 um). The redrawn path is 25.7 um taller, and the floorplan
+with it gives 114, 165, 158 and 141 um, which `circuits/elk_wires.spice` now carries. The sign-off
+runs use these longer branches.
