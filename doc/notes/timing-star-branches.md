@@ -126,5 +126,7 @@ line) should bring the overlap and the spur back, and was not tried.
 The headroom bench now reads the mux margin at each slice's own output node, ahead of the star's
 drop. At typ (`signoff sim`, `build/signoff/headroom_typ`) it gives 341.91, 128.96 and 230.00 mV
 for the mux, switch and source margins. linearity at typ (`build/signoff/linearity_typ`) gives an
-INL of 0.0095 LSB and a DNL of 0.0025 LSB on every path. func, settle and the other corners were
-not run with the branches.
+INL of 0.0095 LSB and a DNL of 0.0025 LSB on every path. The ring deck also runs under signoff through the crossings
+configuration, where no stretch is set: at typ (`build/signoff/ring_signoff_typ`) it gives
+ring_failures 0 and the same edges as `run.sh`. func, settle and the other corners were not run
+with the branches.
