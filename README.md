@@ -135,6 +135,22 @@ drain bands across them interleave, which the estimates left out. About 26 fF of
 into outp and nn into outn through the pass device, and as much again into the opposite output
 through the off copy.
 
+## The top level
+
+The four slices sit in the quadrants of a square of 316 um, mirrored about both axes, with the
+ring and the bias at the centre (doc/floorplan.md, drawn by `make floorplan`). ckp and ckn reach
+the four `elk_muxdrv` through a star of equal Metal3 branches, each slice's outp and outn join
+the others at the centre through equal TopMetal1 branches, and vbn reaches each slice through
+an equal Metal4 branch. Until the top level is drawn, `elk_dac` carries each branch as an
+estimated series resistance and capacitance (`circuits/elk_wires.spice`): 10.0 ohm and 23 fF on
+each clock branch, 0.59 ohm and 46 fF on each output branch, 0.57 ohm and 44 fF from the centre
+to the pads, and 12.4 ohm and 28 fF on each vbn branch.
+
+On the schematic ring deck with the first drawing's shorter branches, the worst systematic skew
+of a line edge against the four-path mean is 0.03 to 0.08 ps over the corners with equal
+branches (budget 1 ps), and 0.14 ps at typ with one clock branch 20 % longer
+(doc/notes/timing-star-branches.md).
+
 ## The model
 
 `elk_loom/model.py` is a numpy model of the whole DAC. Each path has the current of every source

@@ -137,3 +137,10 @@ The figures above were run with the branches of the first drawing's floorplan (c
 output 129 um, pad run 132 um, vbn 95 um). The redrawn path is 25.7 um taller, and the floorplan
 with it gives 114, 165, 158 and 141 um, which `circuits/elk_wires.spice` now carries. The sign-off
 runs use these longer branches.
+
+The ring deck at typ with the longer branches (`benches/blocks/timing/run.sh
+benches/blocks/timing/ring.sp typ`, 16 CPU-minutes) gives a worst line edge of 0.066 ps against
+the mean of the active paths (gp fall, N=3) and a worst spread over the paths of 0.12 ps (gd fall,
+N=4), within the 1 ps budget. At N=4 path 0's gp rise moves from 220.18 to 221.20 ps after the
+clock edge and its gd fall from 285.29 to 290.18 ps, and the deck counts no failure. The other
+corners and the longer clock branch were not rerun with these lengths.
