@@ -119,12 +119,16 @@ def main(argv=None):
     dac = characterise.run(folder / "model", header, netlist, modes=[(paths, fs_mhz)])
     levels = dac.levels()
     model_gain = float(np.mean(levels[:, -1] - levels[:, 0])) / (len(levels[0]) - 1)
-    print(f"model_gain_mv_per_code = {model_gain * 1e3:.4f}")
-    if abs(model_gain / result["gain"] - 1) > GAIN_AGREEMENT:
-        raise SystemExit("the characterised paths and the tone record differ in full scale: "
-                         "not the same netlist or seed")
+    print(f"model_dc_gain_mv_per_code = {model_gain * 1e3:.4f}")
     model_result = spectrum.analyse(model.record(dac, codes, paths, fs_mhz, POINTS), codes, fs_mhz,
                                     paths, CENTRE_BIN, POINTS)
+    print(f"model_gain_mv_per_code = {model_result['gain'] * 1e3:.4f}")
+
+    # Compare the gains fitted at the carrier, because the output pole and the hold take a
+    # few percent off the DC gain at 850 MHz.
+    if abs(model_result["gain"] / result["gain"] - 1) > GAIN_AGREEMENT:
+        raise SystemExit("the characterised paths and the tone record differ in full scale: "
+                         "not the same netlist or seed")
     print("model spurs on the same codes")
     spectrum.print_spurs(model_result)
     print(f"model_interleave_dbc = {model_result['interleave_dbc']:.2f}")
