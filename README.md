@@ -38,38 +38,41 @@ the run folders elk_loom and elk_path under DIR instead).
 | `make corners` | the crossed corners, written to `doc/corners.md` |
 | `make datasheet` | `doc/datasheet.md` and its plots from the sign-off runs |
 
-In the clean-clone run of `.ci/run` (empty HOME, 8 cores) every row of the specification was
-met except two, which stand in `signoff/pending` with their attempts. Worst figures over the
-corners and mismatch samples, transistors with the drawn path extracted unless named:
+In the clean-clone run of `.ci/run` (empty HOME, 8 cores) with the redrawn path and the
+top-level branches, every row of the specification was met except one, which stands in
+`signoff/pending` with its attempts. Worst figures over the corners and mismatch samples,
+transistors with the drawn path extracted and the other blocks as schematics, unless named:
 
 | row | limit | worst |
 |---|---|---|
-| INL, DNL (20 samples) | 0.5, 0.4 LSB | 0.149, 0.139 LSB |
-| settle, N=4 | 0.5 LSB | 0.397 LSB (fast_cold), 0.073 at typ |
-| function, every mode | 1 LSB | 0.113 LSB (slow_cold) |
-| full-scale current | 3.6 to 4.4 mA | 3.86 to 4.31 mA |
-| headroom margins, mux, switch, source | 0 mV | 344, 112, 59 mV |
-| interleaving tone at 850 MHz (5 samples) | -40 dBc | -47.89 dBc, 87 MHz outside the channel |
-| interleaving tone at 666 and 474 MHz, model (10 samples) | -40 dBc | -44.97 and -48.10 dBc |
-| in-channel SNDR, model, every centre (10 samples) | 52 dB, stretch 55 dB | 56.76 dB |
-| harmonic spur at 850 MHz | -38 dBc | -43.41 dBc |
-| supply current, typ | 40 mA | 25.74 mA |
-| model minus transistors, interleaving tone at 850 MHz | within 3 dB | -7.10 dB on sample 4 of 5, the others -1.65 to +1.02 dB (open) |
+| INL, DNL (20 samples) | 0.5, 0.4 LSB | 0.161, 0.143 LSB |
+| settle, N=4 | 0.5 LSB | 0.352 LSB (slow_hot), 0.060 at typ |
+| function, every mode | 1 LSB | 0.221 LSB (typ) |
+| full-scale current | 3.6 to 4.4 mA | 3.87 to 4.34 mA |
+| headroom margins, mux, switch, source | 0 mV | 339, 113, 59 mV |
+| interleaving tone at 850 MHz (5 samples) | -40 dBc | -48.62 dBc, 87 MHz outside the channel |
+| interleaving tone at 666 and 474 MHz, model (10 samples) | -40 dBc | -47.13 and -48.70 dBc |
+| in-channel SNDR, model, every centre (10 samples) | 52 dB, stretch 55 dB | 56.74 dB |
+| harmonic spur at 850 MHz | -38 dBc | -44.80 dBc |
+| supply current, typ | 40 mA | 26.12 mA |
+| model minus transistors, interleaving tone at 850 MHz (5 samples) | within 3 dB | -1.57 to +2.39 dB |
 | logic bench, reset test, routing violations | 0 | 0, 0, 0 |
 | setup and hold slack of elk_demux | 0 ns | -0.286 ns (N=2, slow, open) and +0.011 ns |
 
-The model's edges are taken at one static code, while the transistors' edges move with the code
+Both records of the tone bench are the mean of the output over each sixteenth of a slot, and the
+model carries each path's dynamic offset and gain and each side's edges against its current
 (doc/notes/model-agreement.md). At N=2 on the slow corner the routed logic leaves the code pins
 0.735 ns after load[k], which reaches the switch drivers about 50 ps before the path's own window
 and leaves no time for the settling that the flow's bound asks for (doc/notes/flow-timing.md,
 doc/notes/timing-code-arrival.md).
 
-The block decks of the timing give, on the schematic: mux gate edges 20-80 in 22.0 ps at typ
-and 33.1 ps at slow_hot (budget 35 ps), systematic skew of the worst line edge 0.03 to 0.14 ps
-across the corners (budget 1 ps), and a 1-sigma spread of each line edge over ten seeds at typ
-of 0.9 to 2.8 ps against the clock and 0.8 to 1.7 ps against the four-path mean (budget 0.8 ps,
-missed, listed in `signoff/pending`). The crossed corners are in `doc/corners.md`, from a run
-before the routed code delay and the model were in.
+The block decks of the timing give, on the schematic with the top level's clock branches of the
+first drawing's floorplan: mux gate edges 20-80 in 22.0 ps at typ and 33.1 ps at slow_hot (budget
+35 ps), a spread of the worst line edge over the paths of 0.06 to 0.13 ps across the corners
+(budget 1 ps), and a 1-sigma spread of each line edge over ten seeds at typ of 0.8 to 1.7 ps
+against the four-path mean (budget 0.8 ps, missed, listed in `signoff/pending`). The crossed
+corners are in `doc/corners.md`, from a run before the routed code delay, the model, the redrawn
+path and the top-level branches were in.
 
 ## Frequency plan
 

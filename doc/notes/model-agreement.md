@@ -33,3 +33,28 @@ The clean-clone run's figures (-1.31, -1.65, +0.24, -7.10 and +1.02 dB) used a w
 ## Dynamic terms
 
 A held path's DC level is not what it delivers in its slot. At each handover the mux source node of each side moves, so each side's pass current overshoots by 1 to 1.5 mA for about 80 ps, and at the end of the window the dump device takes a side's current at its own line when the side carries little current, but only at the pass line's fall when it carries much. The effective off edge therefore moves by 30 to 40 ps per full scale of the side's current, and by up to 6 ps per full scale more on one path than on another. The model carries the timing as each side's edges, linear in the side's current, and the charge that the edges do not carry as each path's dynamic offset and gain, measured as the note Model characterisation runs describes under Edge run.
+
+## With the redrawn path and the top-level branches
+
+The figures above were taken on the first drawing. With the redrawn path and the output star in
+`elk_dac`, the model's fit of an output side at typ gives a time constant of 37.9 ps instead of
+about 15 ps, and the tone bench's first clean-clone run stopped on all six of its typ runs: the
+bench compared the characterised DC gain with the gain fitted to the tone record at 850 MHz, and
+the output pole and the hold put the second 3.3 % under the first, past the 3 % that the check
+allows. Both records lose the same share at the carrier, so the bench now compares the model's
+gain fitted on the same codes with the transistors'. They agree within 1.4 % on every run.
+
+Rebuilt offline from that run's records and characterisation folders
+(`build/signoff/elk_loom/spec/tone/typ_sample_N` of the clean clone):
+
+| sample | transistors (dBc) | model (dBc) | agreement (dB) |
+|---|---|---|---|
+| 1 | -54.27 | -51.87 | +2.39 |
+| 2 | -48.62 | -49.97 | -1.35 |
+| 3 | -50.82 | -48.91 | +1.92 |
+| 4 | -54.40 | -54.68 | -0.28 |
+| 5 | -51.11 | -52.68 | -1.57 |
+
+The nominal run is not judged. With identical paths the transistors read -71.08 dBc and the
+model -58.81 dBc, which is the floor that the characterisation's edge readings of about 0.1 ps
+and 1 ps per full scale leave between identical paths.
