@@ -17,8 +17,8 @@ Still open:
 - R24 to R28: the clearance rows, the dead-path checks of func and settle, the
   worst-of tests, the datasheet's run names and the CI budget are not built
   (``ci_time`` in signoff/pending).
-- R32: see ``elk_loom:spec:model_agreement`` in signoff/pending while it is
-  listed there.
+- R30 and R31 leave budgets of the plan open: the resistive full scale at
+  slow_cold (``rc_fullscale``) and the output pole (``output_pole``).
 
 .. list-table::
    :header-rows: 1
