@@ -117,7 +117,23 @@ Every wire, via array and contact group that carries DC current is drawn for twi
 current, and the source rail holds the unit sources within 1 mV of the vss pin. `make layout`
 prints the current table that the script builds from what it drew, and stops when a share
 passes half of the kit's limit or a net's drop passes its budget. The note
-`doc/notes/layout-current.md` has the drawing, the budgets and the resistive extraction.
+`doc/notes/layout-current.md` has the drawing, the budgets and the resistive extraction. The
+table's figures, at the kit's largest sheet and via resistance:
+
+| check | drawn | budget |
+|---|---|---|
+| largest share of the kit's limit | 41 % (outp, outn and vdd lines) | 50 % |
+| rise of the unit sources over the vss pin | 0.74 mV | 1 mV |
+| spread of the unit sources | 0.11 mV | 0.5 mV |
+| drain wiring, worst unit to its switch | 6.49 mV (drain9) | 7 mV |
+| np, nn, switch to mux source | 7.19, 7.22 mV | 8 mV |
+| outp, outn, vdd, mux drain to pin | 7.70, 7.26, 6.67 mV | 8 mV |
+| np riser against nn riser | 0.297 against 0.154 ohm | within 0.2 ohm |
+
+Extracted once with resistance, outside CI, a held path's full scale falls by 0.87 % at typ and
+1.03 % at slow_cold against the capacitance-only extraction (aim 1 %, listed in
+`signoff/pending`), against 16.8 % and 19.0 % in the first drawing. The nominal INL rises by
+0.012 and 0.014 LSB, and the source margin at slow_hot reads 54.5 mV.
 
 Magic writes each finger as a device of its own, 410 in one path, which made every
 whole-circuit transient about three times slower. `layout/merge_fingers.py` merges fingers on
