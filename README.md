@@ -140,14 +140,14 @@ whole-circuit transient about three times slower. `layout/merge_fingers.py` merg
 the same nets and of the same size into one instance with m, named as in the schematic, and
 keeps every extracted capacitance. Both configurations simulate that netlist, and signoff checks
 that it matches the schematic and holds Magic's capacitance. The wiring that the drawing adds,
-from the same `make layout` run, against the estimates that the schematic carried before:
+from the same `make layout` run, against the first drawing's and the estimates that the schematic carried before:
 
-| net | extracted wire (fF) | schematic estimate (fF) |
-|---|---|---|
-| np, nn | 184.7, 194.6 | 20 |
-| outp, outn (one path) | 93.0, 100.3 | 10 |
-| drain0, drain1, drain2 | 19.3, 29.1, 36.1 | 4, 6, 10 |
-| drain3 to drain9 | 59.2 to 66.8 | 18 |
+| net | extracted wire (fF) | first drawing (fF) | schematic estimate (fF) |
+|---|---|---|---|
+| np, nn | 184.7, 194.6 | 93.7, 96.7 | 20 |
+| outp, outn (one path) | 93.0, 100.3 | 48.4, 52.1 | 10 |
+| drain0, drain1, drain2 | 19.3, 29.1, 36.1 | 11.1, 16.5, 21.6 | 4, 6, 10 |
+| drain3 to drain9 | 59.2 to 66.8 | 35.3 to 38.5 | 18 |
 
 Most of the capacitance on np and nn sits in the mux fingers, whose stripes and the source and
 drain bands across them interleave, which the estimates left out. About 26 fF of it couples np
