@@ -53,7 +53,7 @@ transistors with the drawn path extracted and the other blocks as schematics, un
 | interleaving tone at 850 MHz (5 samples) | -40 dBc | -48.62 dBc, 87 MHz outside the channel |
 | interleaving tone at 666 and 474 MHz, model (10 samples) | -40 dBc | -47.13 and -48.70 dBc |
 | in-channel SNDR, model, every centre (10 samples) | 52 dB, stretch 55 dB | 56.74 dB |
-| harmonic spur at 850 MHz | -38 dBc | -44.80 dBc |
+| harmonic spur at 850 MHz | -38 dBc | -44.96 dBc |
 | supply current, typ | 40 mA | 26.12 mA |
 | model minus transistors, interleaving tone at 850 MHz (5 samples) | within 3 dB | -1.57 to +2.39 dB |
 | logic bench, reset test, routing violations | 0 | 0, 0, 0 |
