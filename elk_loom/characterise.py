@@ -318,7 +318,7 @@ def read_edges(path, paths, fs_mhz):
         for side, name in enumerate(model.SIDES):
             current = columns[f"pass{k}{name}"]
             current = current * np.sign(current[np.argmax(np.abs(current))])
-            for f, start in enumerate(starts):
+            for f in range(len(starts)):
                 try:
                     on, off = pass_edges(time, current, opening[f, k], period)
                 except ValueError as error:

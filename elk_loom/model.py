@@ -138,7 +138,7 @@ def record(model, codes, paths, fs_mhz, points=POINTS, start_s=0.0):
     # Levels and currents of every slot
     set_level, clear_level = (level[path, codes] for level in model.side_levels())
     set_current, clear_current = (current[path, codes] for current in model.side_currents())
-    static = model.levels()[path, codes]
+    static = set_level + clear_level + model.offset_v[path]
     rest = (model.offset_v[path] + model.dynamic_offset_v[paths][path]
             + model.dynamic_gain[paths][path] * static)
 
