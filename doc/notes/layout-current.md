@@ -76,3 +76,7 @@ From `make layout` (capacitance only, one path):
 | drain3 to drain9 | 35.3 to 38.5 | 59.2 to 66.8 |
 
 Most of the rise on np, nn, outp and outn is in the mux, where the bands cross the stripes of the other terminal: np couples into outp and outn by 25.9 fF each instead of 16.1, still balanced within 0.1 fF. np and nn couple by 25.5 fF instead of 5, mostly where nn's legs cross np's bus and np's riser crosses nn's. outn carries 7 fF more than outp (20.3 against 17.0 fF to vss, 7.3 against 5.7 fF to vdd), and its line is the one that runs between the outp and vdd lines. Four paths on each output add about 180 fF per side to the output pole against the first drawing, about 4.5 ps at 25 ohm, and the drains and np and nn settle against larger capacitance. The settle row on the extracted path was not rerun with this drawing.
+
+## A failed drawing that exited 0
+
+Under `klayout -zz -r`, `raise SystemExit("text")` prints the text and still exits with 0, so a drawing that failed its table or found no PCell library would have let `make layout` and the planted fault's command go on as if it had passed. The script now prints its error and calls `sys.exit(1)`, and removes a GDS left from an earlier run before it draws, so that no stale drawing outlives a failed one.
