@@ -41,8 +41,10 @@ sim: logic layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # drawn path: GDS and picture, then its extracted netlist with the fingers merged
+# Each KLayout run gets its own temporary folder, because the kit's PCell library
+# writes its preprocessed module there under a fixed name and deletes it.
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/elk_path.py
+	TMPDIR=$$(mktemp -d) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/elk_path.py
 	$(SIGNOFF) extract layout/extract.toml elk_path
 	$(PYTHON) layout/merge_fingers.py build/extracted/elk_path.spice build/layout/elk_path.extracted.spice --schematic circuits/elk_path.spice
 

@@ -84,9 +84,16 @@ def fail(message):
     sys.exit(1)
 
 
-# The kit's PCells load only with KLAYOUT_PATH set to its klayout folder.
+# Name the cause when the kit's PCell library is missing
+# It loads only with KLAYOUT_PATH set to the kit's klayout folder, and it writes its
+# preprocessed module into TMPDIR under a fixed name, so a second KLayout run sharing
+# that folder can delete the file under this one.
 if pya.Library.library_by_name("SG13_dev") is None:
-    fail("library SG13_dev not found; set KLAYOUT_PATH")
+    if not os.environ.get("KLAYOUT_PATH"):
+        fail("library SG13_dev not found: KLAYOUT_PATH is not set")
+    fail("library SG13_dev not found: the kit's PCell library did not load from KLAYOUT_PATH; "
+         f"if another KLayout run shares TMPDIR ({os.environ.get('TMPDIR', '/tmp')}), its "
+         "preprocessed module may have been removed, so give every run its own TMPDIR")
 
 # A GDS left from an earlier run must not outlive a drawing that fails its table.
 if os.path.exists(OUT_GDS):
