@@ -10,7 +10,8 @@ Xdac clk nsel1 nsel0 hold hsel1 hsel0 iref
 * With the clock stopped the ring's dynamic nodes float, and each sweep point
 * then takes hundreds of Newton iterations. 10 Gohm to ground on every node
 * gives them a DC path and adds at most 0.13 nA, far below an LSB.
-.option rshunt=1e10
+.option rshunt=1e10 klu
+* KLU gave the same levels as Sparse 1.3 in about four fifths of the time.
 
 * supplies and static pins
 Vdd vdd 0 {vdd}

@@ -10,7 +10,9 @@ Xdac clk nsel1 nsel0 hold hsel1 hsel0 iref
 * DC path for the ring's dynamic nodes
 * Without it the operating point of the two-token start fails at slow_cold.
 * 10 Gohm to ground on every node adds at most 0.13 nA.
-.option rshunt=1e10 klu
+.option rshunt=1e10 klu reltol=3e-4
+* KLU, and reltol 3e-4 in place of the configuration's 1e-4, each checked once
+* against the default run (doc/notes/ci-budget.md).
 
 * the ring starts with two tokens
 .ic v(xdac.xring.q0)={vdd} v(xdac.xring.qb0)=0 v(xdac.xring.q1)=0 v(xdac.xring.qb1)={vdd}

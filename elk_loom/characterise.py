@@ -4,11 +4,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import linearity, model, ngspice, plan, slots
+from . import model, ngspice, plan, slots
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 1 << model.BITS
 EDGE_CODES = (8, 55)
+# Codes of the DC sweep, in sweep order. Each step switches one cell, up through
+# every cell and down again through four of them, so that the eleven unknowns of
+# the cell fit are overdetermined and each point starts from its neighbour's solution.
+FIT_CODES = (0, 1, 3, 7, 15, 23, 31, 39, 47, 55, 63, 62, 60, 56, 48)
 LEAD_SLOTS = 3
 AC_HZ = 1e9
 FIT_LIMIT_LSB = 0.5
@@ -66,10 +70,31 @@ def edge_schedule(paths, fs_mhz):
 
 
 def dc_deck(header, netlist):
-    """The linearity deck's sweep of each held path."""
+    """The linearity deck's sweep of each held path, over the fit's codes alone.
+
+    Each path's code follows an index swept in steps of one through a
+    piecewise-linear table, so every point is an integer code and the sweep
+    keeps its continuation from one point to the next."""
     body = (ROOT / "benches/linearity.sp").read_text()
-    body = body.split("elk_dac\n", 1)[1].replace(".include circuits/", f".include {ROOT}/circuits/")
-    return top("elk_loom characterisation, held paths over 64 codes, DC", header, netlist) + body
+    body = body.split("elk_dac\n", 1)[1]
+    body = "\n".join(line for line in body.splitlines() if not line.startswith(".include circuits/")) + "\n"
+    table = ", ".join(f"{i}, {code}" for i, code in enumerate(FIT_CODES))
+    last = len(FIT_CODES) - 1
+    for k in range(model.PATHS):
+        source = f"Vcode{k} code{k} 0 0\n"
+        if source not in body or f"dc vcode{k} 0 63 1" not in body:
+            raise ValueError(f"the linearity deck's sweep of path {k} has changed")
+        body = body.replace(source, f"Vindex{k} index{k} 0 0\nBcode{k} code{k} 0 v = pwl(v(index{k}), {table})\n")
+        body = body.replace(f"dc vcode{k} 0 63 1", f"dc vindex{k} 0 {last} 1")
+    return top("elk_loom characterisation, held paths over the fit's codes, DC", header, netlist) + body
+
+
+def read_fit_sweep(path):
+    """Levels of one held path at FIT_CODES, in rising order of code."""
+    data = read_columns(path, 2)
+    if data.shape[0] != len(FIT_CODES) or not np.allclose(data[:, 0], np.arange(len(FIT_CODES))):
+        raise ValueError(f"{path}: {data.shape[0]} points, expected the {len(FIT_CODES)} fit codes")
+    return data[np.argsort(FIT_CODES), 1]
 
 
 def pass_current(path, side):
@@ -106,7 +131,7 @@ Vhsel0 hsel0 0 0
 Vclock clocksource 0 pulse(0 {{vdd}} {{0.5/fs}} 30p 30p {{0.5/fs-30p}} {{1/fs}})
 Rclock clocksource clk 50
 {switched_codes(*EDGE_CODES)}
-.options method=gear reltol=3e-4 xtrtol=7 rshunt=1e10
+.options method=gear reltol=3e-4 xtrtol=7 rshunt=1e10 klu
 .param fs=1880e6 nsel1v=1 nsel0v=0 tswitch=1n
 .ic v(xdac.xring.q0)={{vdd}} v(xdac.xring.qb0)=0 v(xdac.xring.q1)=0 v(xdac.xring.qb1)={{vdd}}
 + v(xdac.xring.q2)=0 v(xdac.xring.qb2)={{vdd}} v(xdac.xring.q3)=0 v(xdac.xring.qb3)={{vdd}}
@@ -177,26 +202,30 @@ def side_figures(freq, impedance):
     return resistance, resistance * capacitance
 
 
-def fit_cells(levels, r_set, r_clear):
-    """Current of every cell and the offset of one path, from its 64 DC levels.
+def fit_cells(levels, r_set, r_clear, codes=None):
+    """Current of every cell and the offset of one path, from its DC levels at codes.
 
     level(c) = polarity * (R(I_set) * I_set - R(I_clear) * I_clear) + offset,
     with I_set the sum of the cells switched by code c and R of each side
-    moving with the share of full scale that it carries."""
+    moving with the share of full scale that it carries. codes defaults to
+    all 64, and must hold both ends."""
+    codes = np.arange(CODES) if codes is None else np.asarray(codes)
     levels = np.asarray(levels, dtype=float)
-    if levels.shape != (CODES,):
-        raise ValueError(f"{levels.shape[0]} levels, expected {CODES}")
+    if levels.shape != codes.shape:
+        raise ValueError(f"{levels.shape[0]} levels, expected {len(codes)}")
+    if codes[0] != 0 or codes[-1] != CODES - 1 or len(set(codes.tolist())) <= model.CELLS + 1:
+        raise ValueError("the fit needs both end codes and more codes than unknowns")
     polarity = float(np.sign(levels[-1] - levels[0]))
     if polarity == 0:
         raise ValueError("no output step between the end codes")
-    bits = model.BIT_TABLE
+    bits = model.BIT_TABLE[codes]
     trial = model.Model(cells_a=np.zeros((1, model.CELLS)), offset_v=np.zeros(1),
                         polarity=polarity, r_empty=r_clear, r_full=r_set)
-    set_r = np.full(CODES, r_set)
-    clear_r = np.full(CODES, r_clear)
+    set_r = np.full(len(codes), r_set)
+    clear_r = np.full(len(codes), r_clear)
     for _ in range(4):
         columns = polarity * (bits * set_r[:, None] - (1 - bits) * clear_r[:, None])
-        matrix = np.column_stack([columns, np.ones(CODES)])
+        matrix = np.column_stack([columns, np.ones(len(codes))])
         solution, *_ = np.linalg.lstsq(matrix, levels, rcond=None)
         trial.cells_a = solution[None, :model.CELLS]
         set_current = bits @ solution[:model.CELLS]
@@ -204,7 +233,7 @@ def fit_cells(levels, r_set, r_clear):
         set_r = trial.side_resistance(set_current[None, :])[0]
         clear_r = trial.side_resistance(clear_current[None, :])[0]
     trial.offset_v = np.array([solution[model.CELLS]])
-    residual = levels - trial.levels()[0]
+    residual = levels - trial.levels()[0][codes]
     lsb = abs(levels[-1] - levels[0]) / (CODES - 1)
     worst = float(np.max(np.abs(residual)) / lsb)
     if worst > FIT_LIMIT_LSB or np.any(solution[:model.CELLS] <= 0):
@@ -344,12 +373,12 @@ def build(folder, modes):
     r_n, tau_n = side_figures(freq, impedance_n)
 
     # Path 0 held at full scale puts its set cells on one side
-    sweeps = [linearity.read_sweep(folder / f"linearity{k}.dat") for k in range(model.PATHS)]
+    sweeps = [read_fit_sweep(folder / f"linearity{k}.dat") for k in range(model.PATHS)]
     rising = sweeps[0][-1] > sweeps[0][0]
     r_set, r_clear = (r_n, r_p) if rising else (r_p, r_n)
     cells, offsets, polarities, residuals = [], [], [], []
     for levels in sweeps:
-        current, offset, polarity, residual = fit_cells(levels, r_set, r_clear)
+        current, offset, polarity, residual = fit_cells(levels, r_set, r_clear, sorted(FIT_CODES))
         cells.append(current)
         offsets.append(offset)
         polarities.append(polarity)

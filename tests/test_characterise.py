@@ -172,6 +172,38 @@ def test_inverted_sweep_gives_negative_polarity():
     assert np.allclose(found, cells, rtol=1e-6)
 
 
+def test_cells_come_back_from_the_fit_codes():
+    cells, levels = known_levels()
+    codes = np.array(sorted(characterise.FIT_CODES))
+    found, offset, polarity, residual = characterise.fit_cells(levels[codes], 24.9, 24.99, codes)
+    assert np.allclose(found, cells, rtol=1e-6)
+    assert offset == pytest.approx(1.5e-3, abs=1e-9)
+    assert residual < 1e-4
+
+
+def test_fit_codes_without_an_end_fail():
+    _, levels = known_levels()
+    codes = np.array(sorted(characterise.FIT_CODES)[:-1])
+    with pytest.raises(ValueError):
+        characterise.fit_cells(levels[codes], 24.9, 24.99, codes)
+
+
+def test_short_fit_sweep_fails(tmp_path):
+    np.savetxt(tmp_path / "linearity0.dat", np.column_stack([np.arange(5), np.zeros(5)]))
+    with pytest.raises(ValueError):
+        characterise.read_fit_sweep(tmp_path / "linearity0.dat")
+
+
+def test_dc_deck_sweeps_the_fit_codes():
+    deck = characterise.dc_deck("header.lib", "netlist.spice")
+    last = len(characterise.FIT_CODES) - 1
+    for k in range(4):
+        assert f"dc vindex{k} 0 {last} 1" in deck
+        assert f"dc vcode{k}" not in deck
+    assert deck.index("Xdac") < deck.index("Vindex0")
+    assert deck.count("elk_dac.spice") == 1
+
+
 def test_missing_sweep_point_fails():
     _, levels = known_levels()
     with pytest.raises(ValueError):
@@ -214,9 +246,10 @@ def write_characterisation(folder, polarity, r_p, r_n):
     known.dynamic_offset_v[4] = np.array([0.1e-3, -0.2e-3, 0.3e-3, 0.0])
     known.dynamic_gain[4] = np.array([0.005, -0.003, 0.008, 0.0])
 
-    # DC sweeps of the held paths
+    # DC sweeps of the held paths over the fit's codes, against the sweep index
+    codes = list(characterise.FIT_CODES)
     for k, levels in enumerate(known.levels()):
-        np.savetxt(folder / f"linearity{k}.dat", np.column_stack([np.arange(64), levels]))
+        np.savetxt(folder / f"linearity{k}.dat", np.column_stack([np.arange(len(codes)), levels[codes]]))
 
     # each side's impedance, one pole of 15 ps, and the noise as a density in V/rtHz
     freq = np.logspace(7, np.log10(20e9), 81)
