@@ -5,6 +5,7 @@ import csv
 import json
 import math
 import re
+import subprocess
 import sys
 import textwrap
 import tomllib
@@ -305,6 +306,11 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
+def run_name(run, path):
+    """A folder of a run, named from the folder of runs that holds it."""
+    return Path(path).relative_to(run.folder.parent).as_posix()
+
+
 def nominal_figure(run, row_name, where):
     for entry in run.values:
         if entry["row"] == row_name and entry["where"] == where:
@@ -334,7 +340,8 @@ def tone_spectrum(run):
         fail(f"{window} gives a harmonic spur of {result['harmonic_dbc']:.2f} dBc, "
              f"the run printed {printed:g}")
     view_text = cells_view(folder)
-    return {"result": result, "paths": paths, "fs_mhz": fs_mhz, "folder": folder, "view": view_text}
+    return {"result": result, "paths": paths, "fs_mhz": fs_mhz, "folder": folder, "view": view_text,
+            "name": run_name(run, folder)}
 
 
 def spur_class(label):
@@ -380,7 +387,7 @@ def plot_spectrum(data, path):
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("level (dBc)")
     axes.set_title(f"Output at {TONE_CENTRE_MHZ:g} MHz, N={data['paths']}, {data['fs_mhz']:g} MS/s, -1 dBFS\n"
-                   f"{data['view']}, {shown(data['folder'])}", fontsize=9)
+                   f"{data['view']}, {data['name']}", fontsize=9)
     axes.legend(fontsize=7, ncol=4, loc="upper left")
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -419,6 +426,7 @@ def linearity_sweeps(run):
             chosen = {"curves": curves, "worst_inl": worst_inl, "folder": folder, "where": where,
                       "count": len(folders)}
     chosen["view"] = cells_view(chosen["folder"])
+    chosen["name"] = run_name(run, chosen["folder"])
     return chosen
 
 
@@ -439,7 +447,7 @@ def plot_linearity(data, path):
         axes.grid(alpha=0.3)
     top.legend(fontsize=7, ncol=4)
     which = data["where"] if data["count"] == 1 else f"{data['where']}, the worst INL of {data['count']} samples"
-    top.set_title(f"INL and DNL of the held paths, {which}\n{data['view']}, {shown(data['folder'])}", fontsize=9)
+    top.set_title(f"INL and DNL of the held paths, {which}\n{data['view']}, {data['name']}", fontsize=9)
     figure.tight_layout()
     save(figure, path)
 
@@ -479,7 +487,7 @@ def model_channels(run):
         if printed is not None and abs(printed - table[:, 3].min()) > FIGURE_TOLERANCE_DB:
             fail(f"{folder} gives a worst SNDR of {table[:, 3].min():.2f} dB, the run printed {printed:g}")
         tables[where] = table
-    return {"tables": tables, "bench": bench}
+    return {"tables": tables, "bench": bench, "name": run_name(run, bench)}
 
 
 def plot_channels(data, path):
@@ -514,7 +522,7 @@ def plot_channels(data, path):
     for axes in (top, bottom):
         axes.grid(alpha=0.3)
     top.legend(fontsize=7, ncol=4, loc="lower right")
-    top.set_title(f"Model over the channel centres of the plan at {NOMINAL}, -1 dBFS\n{shown(data['bench'])}",
+    top.set_title(f"Model over the channel centres of the plan at {NOMINAL}, -1 dBFS\n{data['name']}",
                   fontsize=9)
     figure.tight_layout()
     save(figure, path)
@@ -563,11 +571,8 @@ def results(runs, pending):
         for row in run.rows:
             figures = row_figures(run, row)
             status, words = row_status(run, row, items)
-
-            # A stretch row gates nothing, so the run lists no item for it; judge its figures here.
-            if row.stretch and status == "not run" and figures.wheres:
-                entries = list(figures.nominal.values()) + figures.samples
-                status = "met" if all(margin(row, float(e["value"])) >= 0 for e in entries) else "missed"
+            if row.stretch:
+                status = "stretch, not judged"
             cells = []
             for corner in corners:
                 if corner not in run.corners or corner not in row.corners or \
@@ -589,11 +594,9 @@ def results(runs, pending):
             if not figures.wheres:
                 notes.setdefault((run.config, words), []).append(f"`{row.name}`")
             reason = pending_reason(pending, run.config, row.name)
-            if reason is not None:
+            if reason is not None and not row.stretch:
                 open_rows.append(f"`{row.name}` is open: {reason}.")
                 status = f"open ({status})"
-            if row.stretch:
-                status = f"stretch, {status}"
             seen = view(run, row, figures.wheres) if figures.wheres else ""
             label = f"`{row.name}` {row.about}"
             lines.append("| " + " | ".join(escape(c) for c in
@@ -623,11 +626,34 @@ def layout_checks(runs):
     return "The runs judge the DRC and LVS of the drawn path as follows.\n\n" + "\n".join(lines)
 
 
-def runs_text(runs):
-    lines = []
+def project_commit():
+    """Commit of the project's checkout, or None outside a git repository."""
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, timeout=30)
+    except (OSError, subprocess.SubprocessError):
+        return None
+    commit = done.stdout.strip()
+    return commit if done.returncode == 0 and re.fullmatch(r"[0-9a-f]+", commit) else None
+
+
+def signoff_version():
+    """Version that `signoff --version` prints, or None where it cannot run."""
+    try:
+        done = subprocess.run(["signoff", "--version"], capture_output=True, text=True, timeout=30)
+    except (OSError, subprocess.SubprocessError):
+        return None
+    version = done.stdout.strip()
+    return version if done.returncode == 0 and version else None
+
+
+def runs_text(runs, commit, version):
+    names = " and ".join(run.config for run in runs)
+    commit_text = f"commit `{commit}` of the project" if commit else "a commit of the project that is unknown"
+    version_text = version if version else "a version of signoff that is unknown"
+    lines = [f"The runs {names} are those of {commit_text}, judged by {version_text}."]
     for run in runs:
-        sentence = (f"The run of signoff/{run.config}.toml in {shown(run.folder)} ended in "
-                    f"SIGNOFF {run.report['verdict']} (signoff {run.report.get('version', 'of unknown version')})")
+        sentence = f"The run {run.config} of signoff/{run.config}.toml ended in SIGNOFF {run.report['verdict']}"
         not_run = run.report.get("not_run") or []
         if not_run:
             sentence += f", and did not run {', '.join(not_run)}"
@@ -652,12 +678,22 @@ def fill(template, fields):
     return text
 
 
-def render(runs, pending, spectrum_data, linearity_data, channel_data, runs_dir):
+def runs_option(runs_dir):
+    """The --runs option as given, where it names a folder inside the project."""
+    runs_dir = Path(runs_dir).resolve()
+    if runs_dir == ROOT / "build/signoff":
+        return ""
+    if runs_dir.is_relative_to(ROOT):
+        return f" --runs {runs_dir.relative_to(ROOT).as_posix()}"
+    return " --runs RUNS"
+
+
+def render(runs, pending, spectrum_data, linearity_data, channel_data, runs_dir, commit=None, version=None):
     table, notes, open_rows = results(runs, pending)
-    folders = " and ".join(shown(run.folder) for run in runs)
-    generated = (f"This file is generated by `{COMMAND}` (`python3 -m elk_loom.datasheet"
-                 f"{'' if Path(runs_dir).resolve() == (ROOT / 'build/signoff') else ' --runs ' + shown(runs_dir)}`) "
-                 f"from the sign-off runs in {folders}, and is not edited by hand.")
+    folders = " and ".join(run.config for run in runs)
+    generated = (f"This file is generated by `{COMMAND}` (`python3 -m elk_loom.datasheet{runs_option(runs_dir)}`) "
+                 f"from the sign-off runs {folders}, and is not edited by hand. Run folders are named relative to "
+                 f"the folder that holds the runs.")
     missing = "\n\n".join(wrap(n) for n in notes) if notes else \
         "Every row has a figure in its run."
     opened = ("Open rows, as listed in the open items of the sign-off:\n\n"
@@ -668,12 +704,12 @@ def render(runs, pending, spectrum_data, linearity_data, channel_data, runs_dir)
         "generated": generated,
         "modes": modes_table(),
         "plan": plan_tables(),
-        "runs": wrap(runs_text(runs)),
+        "runs": wrap(runs_text(runs, commit, version)),
         "results": table + "\n\n" + layout_checks(runs),
         "open": missing + "\n\n" + opened,
         "spectrum_caption": (
             f"The output of the transistor tone run at {NOMINAL} ({spectrum_data['view']}, "
-            f"{shown(spectrum_data['folder'])}), -1 dBFS at {TONE_CENTRE_MHZ:g} MHz. Every spur above "
+            f"{spectrum_data['name']}), -1 dBFS at {TONE_CENTRE_MHZ:g} MHz. Every spur above "
             f"{SPUR_FLOOR_DBC:g} dBc is marked by its kind, and every interleaving tone is shown as its level "
             f"in the error record (output less the ideal codes). The largest harmonic spur reads "
             f"{spectrum_data['result']['harmonic_dbc']:.2f} dBc, and the ideal codes alone give a largest spur "
@@ -681,10 +717,10 @@ def render(runs, pending, spectrum_data, linearity_data, channel_data, runs_dir)
         "linearity_caption": (
             f"Endpoint INL and DNL of the four held paths in the linearity run at {linearity_data['where']}"
             + ("" if linearity_data["count"] == 1 else f", the worst INL of its {linearity_data['count']} samples")
-            + f" ({linearity_data['view']}, {shown(linearity_data['folder'])})."),
+            + f" ({linearity_data['view']}, {linearity_data['name']})."),
         "channels_caption": (
             f"In-channel SNDR and the largest interleaving tone of the model at every channel centre of the plan "
-            f"({shown(channel_data['bench'])}, {NOMINAL}"
+            f"({channel_data['name']}, {NOMINAL}"
             + (f", {samples} mismatch samples" if samples else "") + "), with the limits of the specification."),
     }
     for key in ("spectrum_caption", "linearity_caption", "channels_caption"):
@@ -711,7 +747,8 @@ def main(argv=None):
         spectrum_data = tone_spectrum(loom)
         linearity_data = linearity_sweeps(loom)
         channel_data = model_channels(loom)
-        text = render(runs, pending, spectrum_data, linearity_data, channel_data, args.runs)
+        text = render(runs, pending, spectrum_data, linearity_data, channel_data, args.runs,
+                      project_commit(), signoff_version())
 
         # Write the plots, then the datasheet
         args.doc.mkdir(parents=True, exist_ok=True)

@@ -12,6 +12,8 @@ PATHS = 4
 POINTS = 16
 CHANNEL_MHZ = plan.CHANNEL_WIDTH_MHZ
 LEVEL_DB = -1.0
+SLOTS = 6144
+HARMONIC_ORDER = 64
 
 # half-steps of a pass window: pass line up, dump line down, then dump up, pass down
 EDGE_NAMES = ("gp_rise", "gd_fall", "gd_rise", "gp_fall")
@@ -227,13 +229,17 @@ def in_channel(model, result, centre_bin, slots, fs_mhz, points=POINTS):
     }
 
 
-def channel(model, centre_mhz, slots=6144, points=POINTS):
-    """Spurs and in-channel SNDR of a -1 dBFS tone at one channel centre."""
+def channel(model, centre_mhz, slots=SLOTS, points=POINTS):
+    """Spurs, measured clearance and in-channel SNDR of a -1 dBFS tone at one channel centre."""
     paths, fs_mhz = plan.mode_for(centre_mhz)
     centre_bin = coherent_bin(centre_mhz, fs_mhz, slots)
     codes = tone_codes(slots, centre_bin)
     output = record(model, codes, paths, fs_mhz, points)
-    result = spectrum.analyse(output, codes, fs_mhz, paths, centre_bin, points, max_order=64)
+    result = spectrum.analyse(output, codes, fs_mhz, paths, centre_bin, points, max_order=HARMONIC_ORDER)
+    clearance, tone = spectrum.measured_clearance(result, HARMONIC_ORDER)
+
+    # The in-channel parts replace the error spectrum by its power in the channel.
     result.update(in_channel(model, result, centre_bin, slots, fs_mhz, points))
-    result.update(paths=paths, fs_mhz=fs_mhz, centre_mhz=centre_mhz)
+    result.update(paths=paths, fs_mhz=fs_mhz, centre_mhz=centre_mhz,
+                  interleave_clearance_mhz=clearance, largest_tone=tone)
     return result

@@ -25,6 +25,16 @@ def print_channel(result, out=print):
     out(f"in-channel SNDR {result['sndr_db']:.2f} dB")
 
 
+def worst_figures(results):
+    """Lowest SNDR over the channel centres and the named channels' figures."""
+    worst = min(results.values(), key=lambda r: r["sndr_db"])
+    figures = {"sndr_min_db": worst["sndr_db"]}
+    for centre in NAMED:
+        figures[f"interleave_{centre:.0f}_dbc"] = results[centre]["interleave_dbc"]
+        figures[f"interleave_{centre:.0f}_clearance_mhz"] = results[centre]["interleave_clearance_mhz"]
+    return worst["centre_mhz"], figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--centre", type=float, default=float(os.environ.get("CH", 666)))
@@ -41,18 +51,18 @@ def main(argv=None):
         result = model.channel(dac, centre)
         results[centre] = result
         print(f"{centre:.0f} MHz N={result['paths']}: SNDR {result['sndr_db']:.2f} dB, largest interleaving tone "
-              f"{result['interleave_dbc']:.2f} dBc, {result['interleave_clearance_mhz']:.1f} MHz outside", flush=True)
+              f"{result['interleave_dbc']:.2f} dBc, largest error tone off the harmonics "
+              f"{result['largest_tone'].level_dbc:.2f} dBc at {result['largest_tone'].freq_mhz:.2f} MHz, "
+              f"{result['interleave_clearance_mhz']:.2f} MHz outside the channel", flush=True)
         lines.append(f"{centre:g},{result['paths']},{result['fs_mhz']:g},{result['sndr_db']:.3f},"
                      f"{result['interleave_dbc']:.3f},{result['interleave_clearance_mhz']:.3f}")
     (folder / "model_channels.csv").write_text("\n".join(lines) + "\n")
 
     print_channel(results.get(args.centre) or model.channel(dac, args.centre))
-    worst = min(results.values(), key=lambda r: r["sndr_db"])
-    print(f"worst channel {worst['centre_mhz']:g} MHz")
-    print(f"sndr_min_db = {worst['sndr_db']:.2f}")
-    for centre in NAMED:
-        print(f"interleave_{centre:.0f}_dbc = {results[centre]['interleave_dbc']:.2f}")
-        print(f"interleave_{centre:.0f}_clearance_mhz = {results[centre]['interleave_clearance_mhz']:.2f}")
+    worst, figures = worst_figures(results)
+    print(f"worst channel {worst:g} MHz")
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
 
 
 if __name__ == "__main__":

@@ -12,6 +12,13 @@ FUNC_LENGTH = 96
 FUNC_SEED = 0x2545F491
 FUNC_DISTANCES = (2, 3, 4)
 FUNC_MIN_STEP = 8
+FUNC_FRAMES = 5
+THERMOMETER = 7
+
+# The first five frames of func, written out so that every path of every mode sees
+# all seven thermometer bits fall in them, because the shortest func record plays
+# no more. Each code is a multiple of 9, so samples 2, 3 or 4 apart differ by 9 or more.
+FUNC_START = (63, 63, 0, 0, 54, 54, 63, 9, 0, 45, 54, 63, 63, 0, 0, 54, 54, 63, 63, 0)
 
 SETTLE = (63, 0, 63, 0, 0, 63, 0, 63)
 
@@ -30,13 +37,25 @@ def _xorshift(state):
     return state
 
 
+def thermometer_falls(values, paths, frames):
+    """Thermometer bits of each path that fall within the first frames of a pattern."""
+    falls = []
+    for path in range(paths):
+        played = values[path::paths][:frames]
+        bits = set()
+        for before, after in zip(played, played[1:]):
+            bits.update(range(after >> 3, before >> 3))
+        falls.append(bits)
+    return falls
+
+
 def _func():
     # A sample must differ by FUNC_MIN_STEP codes or more from the one N slots
     # before it, cyclically, so that a path playing another frame's sample
     # shows up as a large error for every N.
     state = FUNC_SEED
-    values = []
-    for index in range(FUNC_LENGTH):
+    values = list(FUNC_START)
+    for index in range(len(values), FUNC_LENGTH):
         near = [values[index - n] for n in FUNC_DISTANCES if index >= n]
         near += [values[index + n - FUNC_LENGTH] for n in FUNC_DISTANCES if index + n >= FUNC_LENGTH]
         for _ in range(256):

@@ -6,6 +6,11 @@ from pathlib import Path
 import numpy as np
 
 REQUIRED = ("time", "out", "gp0", "gp1", "gp2", "gp3", "frame", "rst", "vsup")
+SWITCHES = tuple(f"{side}{path}{cell}" for path in range(4) for cell in range(10) for side in ("xp", "xn"))
+
+# The sample N*j+k written on frame edge j plays in the slot of path k that
+# starts N + k + PLAY_LAG_SLOTS slots after that edge.
+PLAY_LAG_SLOTS = 1.5
 
 
 @dataclass
@@ -25,7 +30,8 @@ def read_record(path, required=REQUIRED):
         names = handle.readline().split()
     missing = [n for n in required if n not in names]
     if missing:
-        raise ValueError(f"{path}: no column {', '.join(missing)}")
+        more = f" and {len(missing) - 6} more" if len(missing) > 6 else ""
+        raise ValueError(f"{path}: no column {', '.join(missing[:6])}{more}")
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[1] != len(names) or data.shape[0] < 10:
         raise ValueError(f"{path}: {data.shape} does not match its {len(names)} names")
@@ -102,14 +108,17 @@ def find_slots(record, period, paths, end_margin=0.05):
             high = [p for p in range(4) if np.interp(instant, time, record[f"gp{p}"]) > half]
             if high != [slot.path] and not slot.fault:
                 slot.fault = f"paths {high} pass {(instant - slot.start) * 1e12:.0f} ps into the slot"
+
+    # no slot missing between two that pass
+    for before, slot in zip(slots, slots[1:]):
+        gap = slot.start - before.start
+        if gap > 1.5 * period and not slot.fault:
+            slot.fault = f"no path passes for {(gap - period) * 1e12:.0f} ps before this slot"
     return slots, release[0]
 
 
 def assign_samples(slots, record, period, paths, release):
-    """Pattern index of each slot from the frame edge that wrote it.
-
-    The sample N*j+k written on frame edge j plays in the slot of path k that
-    starts N+k+1/2 slots after that edge."""
+    """Pattern index of each slot from the frame edge that wrote it."""
     half = 0.5 * np.median(record["vsup"])
     edges = crossings(record["time"], record["frame"], half, rising=True)
     edges = edges[edges > release]
@@ -118,7 +127,7 @@ def assign_samples(slots, record, period, paths, release):
     for slot in slots:
         if slot.fault:
             continue
-        target = slot.start - (paths + slot.path + 0.5) * period
+        target = slot.start - (paths + slot.path + PLAY_LAG_SLOTS) * period
         if target < edges[0] - 0.5 * period:
             continue
         nearest = int(np.argmin(np.abs(edges - target)))
@@ -144,9 +153,17 @@ def require_clean(found):
         raise ValueError(f"{len(faults)} faulty slots, first: path {first.path}, {first.fault}")
 
 
-def code_edges(record, path):
+def require_paths(found, paths):
+    """Every active path must pass in slots of its own."""
+    for path in range(paths):
+        if not any(s.path == path for s in found):
+            raise ValueError(f"N={paths}: path {path} shows no slot of its own")
+
+
+def switch_edges(record, path):
+    """Crossings of half supply at the switch gates of every cell of one path."""
     half = 0.5 * np.median(record["vsup"])
-    names = [f"c{path}{bit}" for bit in range(10)]
+    names = [n for n in SWITCHES if n[2] == str(path)]
     missing = [n for n in names if n not in record]
     if missing:
         raise ValueError(f"no column {', '.join(missing)}")

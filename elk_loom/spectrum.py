@@ -125,6 +125,8 @@ def analyse(output, codes, fs_mhz, paths, centre_bin, points_per_slot, max_order
     centre_mhz = freqs[centre_bin]
     tones = plan.interleaving_tones(centre_mhz, paths, fs_mhz)
     return {
+        "slots": slots,
+        "centre_bin": centre_bin,
         "gain": gain,
         "delay_ps": tau * 1e6,
         "spurs": spurs,
@@ -137,6 +139,51 @@ def analyse(output, codes, fs_mhz, paths, centre_bin, points_per_slot, max_order
         "spectrum": spectrum_y,
         "error": error,
     }
+
+
+def harmonic_bins(slots, centre_bin, max_order):
+    """Bins of the carrier's harmonics 2 to max_order, folded into the first Nyquist band."""
+    bins = set()
+    for order in range(2, max_order + 1):
+        b = order * centre_bin % slots
+        bins.add(min(b, slots - b))
+    return bins
+
+
+def planned_bins(result, paths, fs_mhz, max_order):
+    """The carrier, its interleaving tones for N paths at fs, and its harmonics to max_order."""
+    width = fs_mhz / result["slots"]
+    tones = plan.interleaving_tones(result["centre_bin"] * width, paths, fs_mhz)
+    return ({result["centre_bin"]} | {int(round(t.freq_mhz / width)) for t in tones}
+            | harmonic_bins(result["slots"], result["centre_bin"], max_order))
+
+
+def error_dbc(result):
+    """Error spectrum against the carrier, bin by bin."""
+    carrier = abs(result["spectrum"][result["centre_bin"]])
+    return 20 * np.log10(np.maximum(np.abs(result["error"]), 1e-30) / carrier)
+
+
+def unplanned_tones(result, paths, fs_mhz, floor_dbc, max_order):
+    """Error tones above the floor on bins where the plan puts no tone."""
+    planned = planned_bins(result, paths, fs_mhz, max_order)
+    levels = error_dbc(result)
+    return [Spur(int(b), float(result["freqs"][b]), float(levels[b]), "unplanned", True)
+            for b in range(1, result["slots"] // 2 + 1) if b not in planned and levels[b] > floor_dbc]
+
+
+def measured_clearance(result, max_order):
+    """Distance from the channel edge to the largest error tone that is not a harmonic, and that tone.
+
+    The distance is negative when the tone lies inside the channel."""
+    centre = result["centre_bin"]
+    excluded = harmonic_bins(result["slots"], centre, max_order) | {centre}
+    candidates = [b for b in range(1, result["slots"] // 2 + 1) if b not in excluded]
+    levels = error_dbc(result)
+    largest = max(candidates, key=lambda b: levels[b])
+    freqs = result["freqs"]
+    distance = abs(freqs[largest] - freqs[centre]) - plan.CHANNEL_WIDTH_MHZ / 2
+    return float(distance), Spur(largest, float(freqs[largest]), float(levels[largest]), "largest", True)
 
 
 def print_spurs(result, out=print, floor_dbc=None):

@@ -17,6 +17,12 @@ LEAD_SLOTS = 16
 RESET_NS = 4.0
 GAIN_AGREEMENT = 0.03
 
+# Every bin of the record is some harmonic of bin 85, so only the low orders that the
+# DAC's own distortion reaches count as predicted. Error tones on any other bin above
+# the floor are tones that the plan does not foresee.
+HARMONIC_ORDER = 10
+UNPLANNED_FLOOR_DBC = -60.0
+
 RECORD = " ".join(["out", "gp0", "gp1", "gp2", "gp3", "frame", "rst", "vsup", "idd"])
 
 
@@ -59,6 +65,7 @@ def record_window(record, fs_mhz, paths, sequence):
     """The output's mean over each of POINTS bins a slot for SLOTS slots, and the codes they play."""
     period = 1e-6 / fs_mhz
     found = slots.played_slots(record, fs_mhz, paths)
+    slots.require_paths(found, paths)
     slots.require_clean(found)
 
     # The first bin of a slot holds the tail of the step from the slot before, so the
@@ -76,6 +83,15 @@ def record_window(record, fs_mhz, paths, sequence):
     codes = [sequence[(first.sample + i) % len(sequence)] for i in range(SLOTS)]
     idd = slots.bin_means(record["time"], record["idd"], [start, stop])[0]
     return output, codes, idd
+
+
+def plan_clearance(result, paths, fs_mhz):
+    """The plan's clearance for this mode, or None when an error tone lies off the plan's bins."""
+    unplanned = spectrum.unplanned_tones(result, paths, fs_mhz, UNPLANNED_FLOOR_DBC, HARMONIC_ORDER)
+    for tone in unplanned:
+        print(f"error tone of {tone.level_dbc:.2f} dBc at {tone.freq_mhz:.1f} MHz (bin {tone.bin}) "
+              f"lies on no bin that the plan predicts for N={paths} at {fs_mhz:g} MS/s")
+    return None if unplanned else result["interleave_clearance_mhz"]
 
 
 def agreement_db(model_result, transistor_result):
@@ -107,14 +123,19 @@ def main(argv=None):
     spectrum.print_spurs(result)
     print(f"gain_mv_per_code = {result['gain'] * 1e3:.4f}")
     print(f"interleave_dbc = {result['interleave_dbc']:.2f}")
-    print(f"interleave_clearance_mhz = {result['interleave_clearance_mhz']:.2f}")
+    clearance = plan_clearance(result, paths, fs_mhz)
+    if clearance is None:
+        print("no clearance: the error spectrum holds a tone that the plan does not predict")
+    else:
+        print(f"interleave_clearance_mhz = {clearance:.2f}")
     print(f"harmonic_dbc = {result['harmonic_dbc']:.2f}")
     print(f"ideal_harmonic_dbc = {result['ideal_harmonic_dbc']:.2f}")
     print(f"idd_ma = {idd * 1e3:.3f}")
 
     # Model on the same codes and seed, where its row compares them
-    if os.environ.get("SIGNOFF_CORNER", "typ") != "typ":
-        print(f"no model at {os.environ['SIGNOFF_CORNER']}: its agreement is judged at typ alone")
+    # signoff leaves SIGNOFF_SEED empty on a nominal run, which no agreement row judges.
+    if os.environ.get("SIGNOFF_CORNER", "typ") != "typ" or not os.environ.get("SIGNOFF_SEED"):
+        print("no model: its agreement is judged on the mismatch samples at typ alone")
         return 0
     dac = characterise.run(folder / "model", header, netlist, modes=[(paths, fs_mhz)])
     levels = dac.levels()

@@ -1,6 +1,7 @@
 """Datasheet tables from sign-off runs"""
 
 import json
+import re
 
 import numpy as np
 import pytest
@@ -85,14 +86,18 @@ def test_worst_sample_in_both_orders(tmp_path, order):
     assert table_line(table, "sndr")[9] == "model"
 
 
-@pytest.mark.parametrize("low, status", [(56.0, "stretch, met"), (54.0, "stretch, missed")])
-def test_stretch_row_is_judged_from_its_figures(tmp_path, low, status):
-    print(f"stretch row with its worst sample at {low} dB")
+@pytest.mark.parametrize("low", [56.0, 54.0])
+def test_stretch_row_is_shown_as_printed(tmp_path, low):
+    print(f"stretch row with a sample at {low} dB")
     values = [f"{row},typ sample {k + 1},{v},dB,configured"
               for row in ("sndr", "sndr_stretch") for k, v in enumerate((57.0, low))]
     write_run(tmp_path, "elk_loom", values, [item("sndr")])
-    table, _, _ = datasheet.results([datasheet.read_run(tmp_path, "elk_loom")], {})
-    assert table_line(table, "sndr_stretch")[7] == status
+    pending = {"elk_loom:spec:sndr_stretch": "not met yet"}
+    table, _, open_rows = datasheet.results([datasheet.read_run(tmp_path, "elk_loom")], pending)
+    line = table_line(table, "sndr_stretch")
+    assert line[7] == "stretch, not judged"
+    assert line[6].startswith(f"{low} ")
+    assert not open_rows
 
 
 def test_pending_row_is_open(loom):
@@ -195,3 +200,82 @@ def test_plan_tables_hold_the_specification_cases():
     assert "| 850 | 470, 940 | 90, 380, 560 | 1030 |" in text
     assert "| 474 | 610 | 136 | 746 |" in text
     assert datasheet.limit_text(datasheet.Row("x", "r", "b.f", "", "dB", -3, 3, [], 0, False)) == "-3 to 3 dB"
+
+
+def write_sweeps(folder, bump):
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in range(4):
+        levels = np.arange(64) * 0.003
+        levels[20] += bump * 0.003 * (path + 1) / 4
+        np.savetxt(folder / f"linearity{path}.dat", np.column_stack([np.arange(64), levels]))
+    (folder / "cells.spice").write_text(EXTRACTED.format(bench="linearity"))
+
+
+def write_channels(folder, low):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [",".join(datasheet.CHANNEL_HEADER)]
+    for centre, paths, fs_mhz, _, _, clearance in plan.table():
+        sndr = low if centre == 530 else 56.0
+        lines.append(f"{centre:g},{paths},{fs_mhz:g},{sndr},-50.0,{clearance:g}")
+    (folder / "model_channels.csv").write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def runs(tmp_path):
+    """Both configurations' runs with every file that the datasheet reads."""
+    runs = tmp_path / "runs"
+    harmonic = tone_folder(runs, 0)["harmonic_dbc"]
+    loom = runs / "elk_loom"
+    values = [f"harmonics_850,typ,{harmonic:.2f},dBc,configured",
+              "inl,typ,0.8000,LSB,schematic",
+              "dnl,typ,0.8000,LSB,schematic",
+              "sndr,typ,54.00,dB,configured",
+              "sndr_stretch,typ,54.00,dB,configured",
+              "fullscale,typ,4.08,mA,schematic"]
+    (loom / "spec" / "values.csv").write_text("\n".join([HEADER, *values]) + "\n")
+    report = json.loads((loom / "report.json").read_text())
+    report["checks"]["spec"]["items"] = [item("harmonics_850"), item("inl"), item("dnl"), item("sndr"),
+                                         item("fullscale")]
+    (loom / "report.json").write_text(json.dumps(report))
+    write_sweeps(loom / "spec" / "linearity" / "typ", 0.8)
+    (loom / "spec" / "func" / "typ").mkdir(parents=True)
+    (loom / "spec" / "func" / "typ" / "cells.spice").write_text(EXTRACTED.format(bench="func"))
+    write_channels(loom / "spec" / "model" / "typ", 54.0)
+    write_run(runs, "elk_path", ["settle_extracted,typ,0.1200,LSB,extracted"], [item("settle_extracted")],
+              [("settle", "typ")])
+    return runs
+
+
+def render(runs, tmp_path, monkeypatch, commit, version):
+    monkeypatch.setattr(datasheet, "project_commit", lambda: commit)
+    monkeypatch.setattr(datasheet, "signoff_version", lambda: version)
+    assert datasheet.main(["--runs", str(runs), "--doc", str(tmp_path / "doc")]) == 0
+    return (tmp_path / "doc" / "datasheet.md").read_text()
+
+
+def test_rendered_datasheet_names_no_machine_path(runs, tmp_path, monkeypatch):
+    print("datasheet rendered from runs in a temporary folder")
+    text = render(runs, tmp_path, monkeypatch, "0123456789ab", "signoff 1.6c")
+    for folder in (str(tmp_path), str(datasheet.ROOT), "/tmp", "/work"):
+        assert folder not in text
+    absolute = re.findall(r"(?<![\w.)\]])/(?:[\w.-]+/)+[\w.-]*", text)
+    assert not absolute, f"absolute paths {absolute[:3]}"
+    assert "elk_loom/spec/tone/typ" in text and "elk_loom/spec/linearity/typ" in text
+    assert "commit `0123456789ab` of the project, judged by signoff 1.6c" in " ".join(text.split())
+    assert table_line(text, "sndr_stretch")[7] == "stretch, not judged"
+    assert table_line(text, "sndr_stretch")[2] == "54.00"
+    for name in ("spectrum_850.png", "linearity.png", "channels.png"):
+        assert (tmp_path / "doc" / name).stat().st_size > 0
+
+
+def test_unknown_commit_and_version_are_said(runs, tmp_path, monkeypatch):
+    text = render(runs, tmp_path, monkeypatch, None, None)
+    assert "a commit of the project that is unknown" in " ".join(text.split())
+    assert "a version of signoff that is unknown" in " ".join(text.split())
+
+
+def test_commit_and_version_of_this_checkout():
+    commit, version = datasheet.project_commit(), datasheet.signoff_version()
+    print(f"commit {commit}, {version}")
+    assert commit is None or re.fullmatch(r"[0-9a-f]{12}", commit)
+    assert version is None or version.startswith("signoff")

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from elk_loom import linearity
+from printed import figures
 
 
 def test_straight_line_is_zero():
@@ -36,16 +37,23 @@ def test_inverted_output_reads_the_same():
     assert linearity.inl_dnl(levels)[:2] == pytest.approx(linearity.inl_dnl(-levels)[:2])
 
 
-def test_worst_path_wins_in_both_orders(tmp_path, capsys):
-    good = np.arange(64) * 0.002
-    bad = good.copy()
-    bad[30] += 0.001
-    for order in ((good, bad, good, good), (bad, good, good, good)):
-        for path, levels in enumerate(order):
-            np.savetxt(tmp_path / f"linearity{path}.dat", np.column_stack([np.arange(64), levels]))
-        linearity.main(tmp_path)
-        out = capsys.readouterr().out
-        assert "inl_lsb = 0.5000" in out
+@pytest.mark.parametrize("order", ["low first", "high first"])
+def test_worst_path_wins_in_both_orders(tmp_path, capsys, order):
+    # Path 0 and path 3 carry unequal steps, so a min, a first or a last pick all fail.
+    steps = (0.3, 0.5) if order == "low first" else (0.5, 0.3)
+    print(f"steps of {steps[0]} and {steps[1]} LSB at code 30 on paths 0 and 3")
+    for path in range(4):
+        levels = np.arange(64) * 0.002
+        if path in (0, 3):
+            levels[30] += 0.002 * steps[path // 3]
+        np.savetxt(tmp_path / f"linearity{path}.dat", np.column_stack([np.arange(64), levels]))
+    linearity.main(tmp_path)
+    printed = figures(capsys.readouterr().out)
+    assert printed["inl_lsb"] == pytest.approx(0.5, abs=1e-4)
+    assert printed["dnl_lsb"] == pytest.approx(0.5, abs=1e-4)
+    assert printed["path0_inl_lsb"] == pytest.approx(steps[0], abs=1e-4)
+    assert printed["path3_inl_lsb"] == pytest.approx(steps[1], abs=1e-4)
+    assert printed["path1_inl_lsb"] == pytest.approx(0, abs=1e-4)
 
 
 @pytest.mark.parametrize("damage", ["missing", "short", "nan", "codes"])

@@ -201,3 +201,46 @@ def test_edge_out_of_reach_fails():
     dac.side_edges_s[4][0, 1, 1, 0] = 2.2e-9
     with pytest.raises(ValueError):
         model.record(dac, [1, 2, 3, 4], 4, FS4)
+
+
+def near_carrier_record(offset_bins, level_dbc, harmonic_dbc=None, centre_mhz=850.0):
+    """A -1 dBFS tone of 6144 slots with one more tone offset_bins from the carrier."""
+    paths, fs = model.plan.mode_for(centre_mhz)
+    centre = model.coherent_bin(centre_mhz, fs, model.SLOTS)
+    codes = model.tone_codes(model.SLOTS, centre)
+    record = spectrum.zoh_record(codes - 31.5, model.POINTS)
+    time = np.arange(len(record)) / model.POINTS
+    amplitude = 31.5 * 10 ** (-1 / 20) * model.zoh_transfer(centre * fs / model.SLOTS, fs)
+    for bin_, level in ((centre + offset_bins, level_dbc), (3 * centre, harmonic_dbc)):
+        if level is not None:
+            record = record + amplitude * 10 ** (level / 20) * np.cos(2 * np.pi * bin_ * time / model.SLOTS)
+    result = spectrum.analyse(record, codes, fs, paths, centre, model.POINTS, max_order=model.HARMONIC_ORDER)
+    return result, fs / model.SLOTS
+
+
+def test_tone_one_bin_from_the_carrier_reads_negative():
+    print("tone of -60 dBc one bin above the carrier at 850 MHz, 6144 slots")
+    result, width = near_carrier_record(1, -60)
+    clearance, tone = spectrum.measured_clearance(result, model.HARMONIC_ORDER)
+    assert tone.bin == result["centre_bin"] + 1
+    assert tone.level_dbc == pytest.approx(-60, abs=0.2)
+    assert clearance == pytest.approx(width - 3.0)
+    assert clearance < 0
+
+
+def test_clearance_skips_the_harmonics():
+    print("third harmonic at -45 dBc, a tone of -70 dBc 200 bins from the carrier")
+    result, width = near_carrier_record(200, -70, harmonic_dbc=-45)
+    clearance, tone = spectrum.measured_clearance(result, model.HARMONIC_ORDER)
+    assert tone.bin == result["centre_bin"] + 200
+    assert clearance == pytest.approx(200 * width - 3.0)
+
+
+def test_channel_measures_the_clearance_of_its_largest_tone():
+    print("gain error of 1 % on path 2 at 850 MHz: the largest tone is the gain tone at 90 MHz")
+    dac = model.ideal()
+    dac.cells_a[2] *= 1.01
+    result = model.channel(dac, 850.0)
+    largest = max(gain_timing(result), key=lambda s: s.level_dbc)
+    assert result["largest_tone"].bin == largest.bin
+    assert result["interleave_clearance_mhz"] == pytest.approx(abs(850.0 - largest.freq_mhz) - 3.0, abs=0.5)

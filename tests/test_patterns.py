@@ -62,6 +62,23 @@ def test_func_differs_from_previous_frame(paths):
         assert step >= patterns.FUNC_MIN_STEP, f"sample {index} is {step} codes from sample {index - paths}"
 
 
+@pytest.mark.parametrize("paths", [2, 3, 4])
+def test_func_drops_every_thermometer_bit_on_every_path(paths):
+    print(f"first {patterns.FUNC_FRAMES} frames at N={paths}")
+    falls = patterns.thermometer_falls(patterns.sequence("func"), paths, patterns.FUNC_FRAMES)
+    assert len(falls) == paths
+    for path, bits in enumerate(falls):
+        assert bits == set(range(7)), f"path {path} never drops bits {sorted(set(range(7)) - bits)}"
+
+
+def test_thermometer_falls_by_hand():
+    # 16 holds two thermometer cells and 8 one, so only the second cell falls.
+    assert patterns.thermometer_falls([16, 8], 1, 2) == [{1}]
+    assert patterns.thermometer_falls([63, 16, 0, 8], 2, 2) == [set(range(7)), {1}]
+    assert patterns.thermometer_falls([63, 0, 63], 1, 2) == [set(range(7))]
+    assert patterns.thermometer_falls([0, 63], 1, 2) == [set()]
+
+
 def test_func_is_repeatable():
     assert patterns.sequence("func") == patterns.sequence("func")
 

@@ -133,3 +133,18 @@ def test_garbled_record_fails(damage):
         centre = 94
     with pytest.raises(ValueError):
         spectrum.analyse(record, codes, FS, PATHS, centre, POINTS)
+
+
+def test_planned_bins_at_850():
+    print("plan case at 850 MHz, N=4, harmonics to the fifth")
+    codes = tone_codes()
+    result = spectrum.analyse(spectrum.zoh_record(codes, POINTS), codes, FS, PATHS, CENTRE, POINTS)
+    planned = spectrum.planned_bins(result, PATHS, FS, 5)
+    # carrier 85, offsets 47 and 94, gain and timing 9, 38 and 56, harmonics 2 to 5 on 18, 67, 36 and 49
+    assert planned == {85, 47, 94, 9, 38, 56, 18, 67, 36, 49}
+
+
+def test_ideal_record_has_no_unplanned_tone():
+    codes = tone_codes()
+    result = spectrum.analyse(spectrum.zoh_record(codes, POINTS), codes, FS, PATHS, CENTRE, POINTS)
+    assert spectrum.unplanned_tones(result, PATHS, FS, -60.0, 10) == []

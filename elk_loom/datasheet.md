@@ -47,7 +47,9 @@ slot phases from the clock. The demultiplexer elk_demux is the only logic.
 
 The paths beyond N are dumped to vdd on both sides and elk_demux holds their code at 0. With
 hold high the multiplexer lines stop switching, path hsel (0 to 3) passes its current to the line
-and every other path dumps. The static testbenches measure each path alone in this mode.
+and every other path dumps. Every switch latch is transparent in this mode, so a code reaches
+the switches as soon as it is applied. The static testbenches measure each path alone in this
+mode.
 
 ## Frequency plan
 
@@ -69,9 +71,12 @@ outputs need the line and its pads beside the internal 50-ohm resistors, which t
 model as 50 ohm per side to vdd and 200 fF per side.
 
 elk_dac times the logic. On every frame edge elk_demux takes N new samples, and the sample of
-path k then plays in the slot of path k that starts N + k + 1/2 slots after that edge. load[k]
-moves the code of path k into its register ahead of that slot. Path N-1 takes its code from a
-copy made on load[0], because frame rewrites the rank before load[N-1] arrives. Change the
+path k then plays in the slot of path k that starts N + k + 1.5 slots after that edge. load[k]
+rises as window k opens and moves the next code of path k into its register during that
+window. A latch ahead of each switch driver holds the code at the switches while its path
+passes, and lets it through while the path dumps, so the code lines may change at any time in
+the path's own window. Path N-1 takes its code from a copy made on load[0], because frame
+rewrites the rank before load[N-1] arrives. Change the
 samples just after a frame edge, so that they are stable at the next one. rst_n clears every
 code to 0. A change of nsel needs no reset, because the paths that drop out show code 0 at once.
 
@@ -81,7 +86,8 @@ code to 0. A change of nsel needs no reset, because the paths that drop out show
 
 Each row of the specification is listed at every corner. A figure is as the run printed it. The
 samples column gives the worst of the mismatch samples, which are drawn at the typical corner
-only. A row marked n/a is not judged at that corner. The view names the netlist behind the
+only. A row marked n/a is not judged at that corner, and a stretch row gates nothing, so its
+figures are shown as printed and not judged. The view names the netlist behind the
 figure. The transistor rows simulate the drawn elk_path, extracted, with every other block as its
 schematic, the model rows the numpy model characterised from block simulations of the same
 corner and seed, and the logic and flow rows elk_demux itself.
