@@ -16,6 +16,10 @@ CENTRE_BIN = 85
 LEAD_SLOTS = 16
 RESET_NS = 4.0
 GAIN_AGREEMENT = 0.03
+# A nominal run judges only the harmonic and supply rows, which moved by 0.01 dB and
+# 0.1 % at the loose tolerance; the interleaving tones of a mismatch sample need the tight one.
+TIGHT_RELTOL = 3e-4
+NOMINAL_RELTOL = 1e-3
 
 # Every bin of the record is some harmonic of bin 85, so only the low orders that the
 # DAC's own distortion reaches count as predicted. Error tones on any other bin above
@@ -26,7 +30,7 @@ UNPLANNED_FLOOR_DBC = -60.0
 RECORD = " ".join(["out", "gp0", "gp1", "gp2", "gp3", "frame", "rst", "vsup", "idd"])
 
 
-def deck(header, netlist, fs_mhz, stop_ns):
+def deck(header, netlist, fs_mhz, stop_ns, reltol=TIGHT_RELTOL):
     stimulus = (ROOT / "benches/include/stimulus.spice").read_text().replace("$ROOT", str(ROOT))
     gates = " ".join(f"v(xdac.xslice{k}.gp)" for k in range(4))
     lets = "\n".join(f"let gp{k} = v(xdac.xslice{k}.gp)" for k in range(4))
@@ -40,7 +44,7 @@ Xdac clk nsel1 nsel0 hold hsel1 hsel0 iref
 .include {ROOT}/circuits/elk_slice.spice
 .include {ROOT}/circuits/elk_dac.spice
 {stimulus}
-.options method=gear reltol=3e-4 xtrtol=7 rshunt=1e10
+.options method=gear reltol={reltol:g} xtrtol=7 rshunt=1e10 klu
 .ic v(xdac.xring.q0)={{vdd}} v(xdac.xring.qb0)=0 v(xdac.xring.q1)=0 v(xdac.xring.qb1)={{vdd}}
 + v(xdac.xring.q2)={{vdd}} v(xdac.xring.qb2)=0 v(xdac.xring.q3)=0 v(xdac.xring.qb3)={{vdd}}
 .param fs={fs_mhz}e6 nsel1v=1 nsel0v=0 pat1v=1 pat0v=0 trst={RESET_NS}n
@@ -113,7 +117,9 @@ def main(argv=None):
     netlist = os.environ["SIGNOFF_NETLIST"]
     period_ns = 1e3 / fs_mhz
     stop_ns = RESET_NS + (SLOTS + LEAD_SLOTS) * period_ns
-    ngspice.run(folder, "tone", deck(header, netlist, fs_mhz, stop_ns))
+    reltol = TIGHT_RELTOL if os.environ.get("SIGNOFF_SEED") else NOMINAL_RELTOL
+    print(f"reltol {reltol:g}")
+    ngspice.run(folder, "tone", deck(header, netlist, fs_mhz, stop_ns, reltol))
 
     print("reading the record")
     record = slots.read_record(folder / "tone.dat")

@@ -170,3 +170,11 @@ def test_short_record_fails():
 def test_wrong_channel_is_refused():
     with pytest.raises(SystemExit):
         tone_bench.main(["--centre", "666"])
+
+
+def test_deck_takes_its_tolerance_and_solver():
+    loose = tone_bench.deck("header.lib", "netlist.spice", 1880.0, 110.0, tone_bench.NOMINAL_RELTOL)
+    tight = tone_bench.deck("header.lib", "netlist.spice", 1880.0, 110.0)
+    assert "reltol=0.001 " in loose and "reltol=0.0003 " in tight
+    assert " klu\n" in loose and " klu\n" in tight
+    assert loose.index("Xdac") < loose.index("elk_slice.spice")
