@@ -1,6 +1,6 @@
 * elk_muxdrv
 
-.subckt elk_muxdrv arm ckp ckn hold hsel1 hsel0 k1 k0 gp gd vdd vss
+.subckt elk_muxdrv arm ckp ckn hold hsel1 hsel0 k1 k0 gp gd latch latchb vdd vss
 
 * hold inverse
 XMholdn holdn hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ static, small
@@ -88,5 +88,22 @@ XMd2n xd2 xd1 vss vss sg13_lv_nmos w=20u l=0.13u ng=7 m=1  $ as the pass stage
 XMd2p xd2 xd1 vdd vdd sg13_lv_pmos w=40u l=0.13u ng=14 m=1  $ as the pass stage
 XMgdn gd xd2 vss vss sg13_lv_nmos w=48u l=0.13u ng=16 m=1  $ as gp
 XMgdp gd xd2 vdd vdd sg13_lv_pmos w=112u l=0.13u ng=38 m=1  $ as gp
+
+* latch clock of the switch drivers
+* latch is a NAND of xp1 and holdn, and latchb its inverse, so that gp carries no extra load
+* and the pair moves with gp instead of one or two gates after it. The nMOS halves open 10 to
+* 20 ps before gp crosses half supply, which is safe because the switch drivers take about
+* 60 ps or more to move after gp is off. hold keeps every latch transparent.
+XMlta latch xp1 latchs vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1  $ closes the nMOS halves as gp rises, two in series into about 60 fF
+XMltb latchs holdn vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1  $ static, in series
+XMltc latch xp1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1  $ opens the nMOS halves as gp falls
+XMltd latch holdn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  $ static, small
+XMlbn latchb latch vss vss sg13_lv_nmos w=5u l=0.13u ng=2 m=1  $ latchb follows one gate later, into about 50 fF
+XMlbp latchb latch vdd vdd sg13_lv_pmos w=10u l=0.13u ng=3 m=1  $ latchb follows one gate later, into about 50 fF
+
+* The latch pair runs about 100 um across both groups of five switch drivers beside the block,
+* at 0.2 fF/um.
+Clatch latch vss 20f  $ estimated wire to the switch drivers
+Clatchb latchb vss 20f  $ estimated wire to the switch drivers
 
 .ends elk_muxdrv

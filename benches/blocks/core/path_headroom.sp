@@ -21,28 +21,28 @@ vloadsupply vload 0 {vdd}
 vground vss 0 0
 iref vdd iref 127u
 
-* code drivers
+* code drivers, latches transparent
 vcode code 0 {vdd}
 rcode0 code in0 1k
-Xdriver0 in0 xp0 xn0 vdd vss elk_swdrv
+Xdriver0 in0 xp0 xn0 vdd vss vdd vss elk_swdrv
 rcode1 code in1 1k
-Xdriver1 in1 xp1 xn1 vdd vss elk_swdrv
+Xdriver1 in1 xp1 xn1 vdd vss vdd vss elk_swdrv
 rcode2 code in2 1k
-Xdriver2 in2 xp2 xn2 vdd vss elk_swdrv
+Xdriver2 in2 xp2 xn2 vdd vss vdd vss elk_swdrv
 rcode3 code in3 1k
-Xdriver3 in3 xp3 xn3 vdd vss elk_swdrv
+Xdriver3 in3 xp3 xn3 vdd vss vdd vss elk_swdrv
 rcode4 code in4 1k
-Xdriver4 in4 xp4 xn4 vdd vss elk_swdrv
+Xdriver4 in4 xp4 xn4 vdd vss vdd vss elk_swdrv
 rcode5 code in5 1k
-Xdriver5 in5 xp5 xn5 vdd vss elk_swdrv
+Xdriver5 in5 xp5 xn5 vdd vss vdd vss elk_swdrv
 rcode6 code in6 1k
-Xdriver6 in6 xp6 xn6 vdd vss elk_swdrv
+Xdriver6 in6 xp6 xn6 vdd vss vdd vss elk_swdrv
 rcode7 code in7 1k
-Xdriver7 in7 xp7 xn7 vdd vss elk_swdrv
+Xdriver7 in7 xp7 xn7 vdd vss vdd vss elk_swdrv
 rcode8 code in8 1k
-Xdriver8 in8 xp8 xn8 vdd vss elk_swdrv
+Xdriver8 in8 xp8 xn8 vdd vss vdd vss elk_swdrv
 rcode9 code in9 1k
-Xdriver9 in9 xp9 xn9 vdd vss elk_swdrv
+Xdriver9 in9 xp9 xn9 vdd vss vdd vss elk_swdrv
 
 .control
 

@@ -34,27 +34,27 @@ Bbit7 bit7 0 V = {vdd} * u(floor((v(code) + 0.5)/8) - 4 - 0.5)
 Bbit8 bit8 0 V = {vdd} * u(floor((v(code) + 0.5)/8) - 5 - 0.5)
 Bbit9 bit9 0 V = {vdd} * u(floor((v(code) + 0.5)/8) - 6 - 0.5)
 
-* code drivers
+* code drivers, latches transparent
 rcode0 bit0 in0 1k
-Xdriver0 in0 xp0 xn0 vdd vss elk_swdrv
+Xdriver0 in0 xp0 xn0 vdd vss vdd vss elk_swdrv
 rcode1 bit1 in1 1k
-Xdriver1 in1 xp1 xn1 vdd vss elk_swdrv
+Xdriver1 in1 xp1 xn1 vdd vss vdd vss elk_swdrv
 rcode2 bit2 in2 1k
-Xdriver2 in2 xp2 xn2 vdd vss elk_swdrv
+Xdriver2 in2 xp2 xn2 vdd vss vdd vss elk_swdrv
 rcode3 bit3 in3 1k
-Xdriver3 in3 xp3 xn3 vdd vss elk_swdrv
+Xdriver3 in3 xp3 xn3 vdd vss vdd vss elk_swdrv
 rcode4 bit4 in4 1k
-Xdriver4 in4 xp4 xn4 vdd vss elk_swdrv
+Xdriver4 in4 xp4 xn4 vdd vss vdd vss elk_swdrv
 rcode5 bit5 in5 1k
-Xdriver5 in5 xp5 xn5 vdd vss elk_swdrv
+Xdriver5 in5 xp5 xn5 vdd vss vdd vss elk_swdrv
 rcode6 bit6 in6 1k
-Xdriver6 in6 xp6 xn6 vdd vss elk_swdrv
+Xdriver6 in6 xp6 xn6 vdd vss vdd vss elk_swdrv
 rcode7 bit7 in7 1k
-Xdriver7 in7 xp7 xn7 vdd vss elk_swdrv
+Xdriver7 in7 xp7 xn7 vdd vss vdd vss elk_swdrv
 rcode8 bit8 in8 1k
-Xdriver8 in8 xp8 xn8 vdd vss elk_swdrv
+Xdriver8 in8 xp8 xn8 vdd vss vdd vss elk_swdrv
 rcode9 bit9 in9 1k
-Xdriver9 in9 xp9 xn9 vdd vss elk_swdrv
+Xdriver9 in9 xp9 xn9 vdd vss vdd vss elk_swdrv
 
 .control
 dc vcode 0 63 1

@@ -27,7 +27,7 @@ iref vdd iref 127u
 
 .param fs=1880e6 slot={1/fs} frame={4/fs}
 
-* code drivers
+* code drivers, latches transparent
 * One driver with m=10 stands for a path's ten, so all its cells switch together. The code moves
 * 50 ps after the path's own slot, as a retimed code does.
 vcode0 code0 0 pulse({vdd} 0 {slot+50p} 40p 40p {frame-40p} {2*frame})
@@ -35,13 +35,13 @@ vcode1 code1 0 pulse(0 {vdd} {2*slot+50p} 40p 40p {frame-40p} {2*frame})
 vcode2 code2 0 pulse({vdd} 0 {3*slot+50p} 40p 40p {frame-40p} {2*frame})
 vcode3 code3 0 pulse(0 {vdd} {4*slot+50p} 40p 40p {frame-40p} {2*frame})
 rcode0 code0 in0 100
-Xdriver0 in0 a0 b0 vdd vss elk_swdrv m=10
+Xdriver0 in0 a0 b0 vdd vss vdd vss elk_swdrv m=10
 rcode1 code1 in1 100
-Xdriver1 in1 a1 b1 vdd vss elk_swdrv m=10
+Xdriver1 in1 a1 b1 vdd vss vdd vss elk_swdrv m=10
 rcode2 code2 in2 100
-Xdriver2 in2 a2 b2 vdd vss elk_swdrv m=10
+Xdriver2 in2 a2 b2 vdd vss vdd vss elk_swdrv m=10
 rcode3 code3 in3 100
-Xdriver3 in3 a3 b3 vdd vss elk_swdrv m=10
+Xdriver3 in3 a3 b3 vdd vss vdd vss elk_swdrv m=10
 
 * mux gates, make before break
 * A 50-ohm source with 30 ps edges stands in for the mux driver. The gate that turns on leads by 15 ps.

@@ -1,14 +1,14 @@
-* elk_muxdrv hold override, each hsel value with the clock running at N=4, held high and held low
+* elk_muxdrv hold override and transparent latches, each hsel value with the clock running at N=4, held high and held low
 
 .include ../../../circuits/elk_ring.spice
 .include ../../../circuits/elk_muxdrv.spice
 
 * ring and drivers
 Xring clk hold nsel1 nsel0 arm0 arm1 arm2 arm3 ckp ckn frame load0 load1 load2 load3 vdd 0 elk_ring
-Xdrive0 arm0 ckp ckn hold hsel1 hsel0 0 0 gp0 gd0 vdd 0 elk_muxdrv
-Xdrive1 arm1 ckp ckn hold hsel1 hsel0 0 vdd gp1 gd1 vdd 0 elk_muxdrv
-Xdrive2 arm2 ckp ckn hold hsel1 hsel0 vdd 0 gp2 gd2 vdd 0 elk_muxdrv
-Xdrive3 arm3 ckp ckn hold hsel1 hsel0 vdd vdd gp3 gd3 vdd 0 elk_muxdrv
+Xdrive0 arm0 ckp ckn hold hsel1 hsel0 0 0 gp0 gd0 latch0 latchb0 vdd 0 elk_muxdrv
+Xdrive1 arm1 ckp ckn hold hsel1 hsel0 0 vdd gp1 gd1 latch1 latchb1 vdd 0 elk_muxdrv
+Xdrive2 arm2 ckp ckn hold hsel1 hsel0 vdd 0 gp2 gd2 latch2 latchb2 vdd 0 elk_muxdrv
+Xdrive3 arm3 ckp ckn hold hsel1 hsel0 vdd vdd gp3 gd3 latch3 latchb3 vdd 0 elk_muxdrv
 
 * supplies and pins
 * Vdd feeds the ring and the drivers alone, the mux pairs draw from Vdump and Vout.
@@ -70,6 +70,16 @@ Isource3n sourcen3 0 0.25m
 Cwirep3 gp3 0 20f
 Cwired3 gd3 0 20f
 
+* gates of ten switch drivers on each latch pair
+Clatch0 latch0 0 19f
+Clatchb0 latchb0 0 19f
+Clatch1 latch1 0 19f
+Clatchb1 latchb1 0 19f
+Clatch2 latch2 0 19f
+Clatchb2 latchb2 0 19f
+Clatch3 latch3 0 19f
+Clatchb3 latchb3 0 19f
+
 * hsel steps through 0, 1, 2 and 3, twenty slots each
 * The select logic is small and static and needs a few nanoseconds at slow corners,
 * so each value is checked from the fourteenth slot on.
@@ -101,8 +111,20 @@ while c < 4
     meas tran gpmax max v(gp$&k) from=$&from to=$&to
     meas tran gdmin min v(gd$&k) from=$&from to=$&to
     meas tran gdmax max v(gd$&k) from=$&from to=$&to
-    if gpmin + gpmax + gdmin + gdmax < -1
+    let latchmin = -9
+    let latchbmax = -9
+    meas tran latchmin min v(latch$&k) from=$&from to=$&to
+    meas tran latchbmax max v(latchb$&k) from=$&from to=$&to
+    if gpmin + gpmax + gdmin + gdmax < -1 | latchmin < -1 | latchbmax < -1
       let failures = failures + 1
+    end
+
+    * every latch transparent in hold
+    if latchmin < 1.8 * half
+      let errors = errors + 1
+    end
+    if latchbmax > 0.2 * half
+      let errors = errors + 1
     end
     if k = c
       if gpmin < 1.8 * half
@@ -119,7 +141,7 @@ while c < 4
         let errors = errors + 1
       end
     end
-    echo hsel $&c path $&k gp $&gpmin to $&gpmax gd $&gdmin to $&gdmax
+    echo hsel $&c path $&k gp $&gpmin to $&gpmax gd $&gdmin to $&gdmax latch down to $&latchmin latchb up to $&latchbmax
     let k = k + 1
   end
   let c = c + 1
@@ -143,7 +165,15 @@ foreach level high low
   while k < 4
     let gp = v(gp$&k)
     let gd = v(gd$&k)
-    echo clock $level path $&k gp $&gp gd $&gd
+    let latch = v(latch$&k)
+    let latchb = v(latchb$&k)
+    echo clock $level path $&k gp $&gp gd $&gd latch $&latch latchb $&latchb
+    if latch < 0.9 * full
+      let const.dcerrors = const.dcerrors + 1
+    end
+    if latchb > 0.1 * full
+      let const.dcerrors = const.dcerrors + 1
+    end
     if k = 0
       if gp < 0.9 * full
         let const.dcerrors = const.dcerrors + 1

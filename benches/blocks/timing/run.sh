@@ -13,11 +13,11 @@ osdi=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
 # pick the corner
 seeds=0
 case $corner in
-  typ) mos=mos_tt; res=res_typ; vdd=1.20; temp=27 ;;
-  typ_mismatch) mos=mos_tt_mismatch; res=res_typ; vdd=1.20; temp=27; seeds=10 ;;
-  slow_cold) mos=mos_ss; res=res_wcs; vdd=1.08; temp=-40 ;;
-  slow_hot) mos=mos_ss; res=res_wcs; vdd=1.08; temp=85 ;;
-  fast_cold) mos=mos_ff; res=res_bcs; vdd=1.32; temp=-40 ;;
+  typ) mos=mos_tt; res=res_typ; cap=cap_typ; vdd=1.20; temp=27 ;;
+  typ_mismatch) mos=mos_tt_mismatch; res=res_typ; cap=cap_typ; vdd=1.20; temp=27; seeds=10 ;;
+  slow_cold) mos=mos_ss; res=res_wcs; cap=cap_wcs; vdd=1.08; temp=-40 ;;
+  slow_hot) mos=mos_ss; res=res_wcs; cap=cap_wcs; vdd=1.08; temp=85 ;;
+  fast_cold) mos=mos_ff; res=res_bcs; cap=cap_bcs; vdd=1.32; temp=-40 ;;
   *) echo "run.sh: unknown corner $corner" >&2; exit 2 ;;
 esac
 
@@ -43,6 +43,7 @@ INIT
   echo "* $corner, $vdd V, $temp C"
   echo ".lib $models/cornerMOSlv.lib $mos"
   echo ".lib $models/cornerRES.lib $res"
+  echo ".lib $models/cornerCAP.lib $cap"
   echo ".temp $temp"
   echo ".param vdd=$vdd"
   echo ".csparam seeds=$seeds"
@@ -50,6 +51,14 @@ INIT
 } > "$dir/run.sp"
 
 # run it
+# A deck that stops with quit 1 on its failures makes this script fail too.
 echo "run.sh: $name at $corner in $dir"
-cd "$dir" && ngspice -b run.sp > run.log 2>&1 || { tail -n 20 run.log; exit 1; }
-grep -a -E "^(n[234] |edge |line_|failures|hold_errors|dc_hold_errors|clock |hsel )" run.log || true
+cd "$dir"
+status=0
+ngspice -b run.sp > run.log 2>&1 || status=$?
+grep -a -E "^(n[234] |edge |line_|failures|hold_errors|dc_hold_errors|clock |hsel |latch (window|closes|slowest)|drivers? |droop )" run.log || true
+if [ $status -ne 0 ]; then
+  tail -n 20 run.log
+  echo "run.sh: $name at $corner failed, ngspice exit status $status"
+  exit 1
+fi
