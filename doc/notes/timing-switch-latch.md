@@ -43,9 +43,21 @@ Schematic, `benches/blocks/timing/run.sh benches/blocks/timing/swdrv_latch.sp CO
 | switches settled before the next window, least (ps) | 474.4 | 579.2 | 294.1 |
 | droop of the held node (mV, over the closed latch) | 9.8 over 788 ps | 3.1 over 777 ps | 15.7 over 804 ps |
 | slowest gp or gd edge, 20-80 (ps) | 22.5 | 15.8 | 33.8 |
-| CPU time (s) | 89 | 108 | 114 |
+| CPU time (s) | 97 | 108 | 114 |
 
 The slowest mux line edge at slow_hot is 33.51 ps in the same deck with the six latch clock devices taken out, so the latch clock adds 0.3 ps. A deck with every latch tied transparent counts 40 failures at typ, one for each driver and window.
+
+## Hold mode
+
+With hold high every latch is transparent, so the DC benches sweep codes through it. These runs use the extracted elk_path and the other blocks as schematics:
+
+| run | figures |
+|---|---|
+| `signoff sim -j 1 signoff/elk_loom.toml headroom --corner typ` | mux, switch and source margins 341.0, 129.0 and 230.0 mV, as before the latch |
+| `signoff sim -j 1 --samples 2 signoff/elk_loom.toml linearity --corner typ` | INL 0.082 and 0.125 LSB, DNL 0.107 and 0.114 LSB, LSB 3.25 to 3.27 mV |
+| `benches/blocks/timing/run.sh benches/blocks/timing/muxdrv_hold.sp typ` (schematic) | latch at least 1.1998 V and latchb at most 4 uV on every path for every hsel, and at DC with the clock stopped high and low, no errors |
+
+The new devices move the kit's mismatch draws, which follow the netlist order, so a seed no longer draws what it drew before the latch.
 
 ## Failures and fixes
 
