@@ -48,11 +48,15 @@ let gp3 = v(xdac.xslice3.gp)
 let rst = v(rst_n)
 let vsup = v(vdd)
 let ref = v(vref) - v(refp)
-foreach k 0 1 2 3
-  foreach b 0 1 2 3 4 5 6 7 8 9
-    let xp$k$b = v(xdac.xslice$k.xp$b)
-    let xn$k$b = v(xdac.xslice$k.xn$b)
-  end
+foreach b 0 1 2 3 4 5 6 7 8 9
+  let xp0$b = v(xdac.xslice0.xp$b)
+  let xn0$b = v(xdac.xslice0.xn$b)
+  let xp1$b = v(xdac.xslice1.xp$b)
+  let xn1$b = v(xdac.xslice1.xn$b)
+  let xp2$b = v(xdac.xslice2.xp$b)
+  let xn2$b = v(xdac.xslice2.xn$b)
+  let xp3$b = v(xdac.xslice3.xp$b)
+  let xn3$b = v(xdac.xslice3.xn$b)
 end
 wrdata func_n4.dat out gp0 gp1 gp2 gp3 frame rst vsup ref c00 c01 c02 c03 c04 c05 c06 c07 c08 c09 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31 c32 c33 c34 c35 c36 c37 c38 c39 xp00 xn00 xp01 xn01 xp02 xn02 xp03 xn03 xp04 xn04 xp05 xn05 xp06 xn06 xp07 xn07 xp08 xn08 xp09 xn09 xp10 xn10 xp11 xn11 xp12 xn12 xp13 xn13 xp14 xn14 xp15 xn15 xp16 xn16 xp17 xn17 xp18 xn18 xp19 xn19 xp20 xn20 xp21 xn21 xp22 xn22 xp23 xn23 xp24 xn24 xp25 xn25 xp26 xn26 xp27 xn27 xp28 xn28 xp29 xn29 xp30 xn30 xp31 xn31 xp32 xn32 xp33 xn33 xp34 xn34 xp35 xn35 xp36 xn36 xp37 xn37 xp38 xn38 xp39 xn39
 
@@ -70,11 +74,15 @@ let gp3 = v(xdac.xslice3.gp)
 let rst = v(rst_n)
 let vsup = v(vdd)
 let ref = v(vref) - v(refp)
-foreach k 0 1 2 3
-  foreach b 0 1 2 3 4 5 6 7 8 9
-    let xp$k$b = v(xdac.xslice$k.xp$b)
-    let xn$k$b = v(xdac.xslice$k.xn$b)
-  end
+foreach b 0 1 2 3 4 5 6 7 8 9
+  let xp0$b = v(xdac.xslice0.xp$b)
+  let xn0$b = v(xdac.xslice0.xn$b)
+  let xp1$b = v(xdac.xslice1.xp$b)
+  let xn1$b = v(xdac.xslice1.xn$b)
+  let xp2$b = v(xdac.xslice2.xp$b)
+  let xn2$b = v(xdac.xslice2.xn$b)
+  let xp3$b = v(xdac.xslice3.xp$b)
+  let xn3$b = v(xdac.xslice3.xn$b)
 end
 wrdata func_n3.dat out gp0 gp1 gp2 gp3 frame rst vsup ref c00 c01 c02 c03 c04 c05 c06 c07 c08 c09 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31 c32 c33 c34 c35 c36 c37 c38 c39 xp00 xn00 xp01 xn01 xp02 xn02 xp03 xn03 xp04 xn04 xp05 xn05 xp06 xn06 xp07 xn07 xp08 xn08 xp09 xn09 xp10 xn10 xp11 xn11 xp12 xn12 xp13 xn13 xp14 xn14 xp15 xn15 xp16 xn16 xp17 xn17 xp18 xn18 xp19 xn19 xp20 xn20 xp21 xn21 xp22 xn22 xp23 xn23 xp24 xn24 xp25 xn25 xp26 xn26 xp27 xn27 xp28 xn28 xp29 xn29 xp30 xn30 xp31 xn31 xp32 xn32 xp33 xn33 xp34 xn34 xp35 xn35 xp36 xn36 xp37 xn37 xp38 xn38 xp39 xn39
 
@@ -91,11 +99,15 @@ let gp3 = v(xdac.xslice3.gp)
 let rst = v(rst_n)
 let vsup = v(vdd)
 let ref = v(vref) - v(refp)
-foreach k 0 1 2 3
-  foreach b 0 1 2 3 4 5 6 7 8 9
-    let xp$k$b = v(xdac.xslice$k.xp$b)
-    let xn$k$b = v(xdac.xslice$k.xn$b)
-  end
+foreach b 0 1 2 3 4 5 6 7 8 9
+  let xp0$b = v(xdac.xslice0.xp$b)
+  let xn0$b = v(xdac.xslice0.xn$b)
+  let xp1$b = v(xdac.xslice1.xp$b)
+  let xn1$b = v(xdac.xslice1.xn$b)
+  let xp2$b = v(xdac.xslice2.xp$b)
+  let xn2$b = v(xdac.xslice2.xn$b)
+  let xp3$b = v(xdac.xslice3.xp$b)
+  let xn3$b = v(xdac.xslice3.xn$b)
 end
 wrdata func_n2.dat out gp0 gp1 gp2 gp3 frame rst vsup ref c00 c01 c02 c03 c04 c05 c06 c07 c08 c09 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31 c32 c33 c34 c35 c36 c37 c38 c39 xp00 xn00 xp01 xn01 xp02 xn02 xp03 xn03 xp04 xn04 xp05 xn05 xp06 xn06 xp07 xn07 xp08 xn08 xp09 xn09 xp10 xn10 xp11 xn11 xp12 xn12 xp13 xn13 xp14 xn14 xp15 xn15 xp16 xn16 xp17 xn17 xp18 xn18 xp19 xn19 xp20 xn20 xp21 xn21 xp22 xn22 xp23 xn23 xp24 xn24 xp25 xn25 xp26 xn26 xp27 xn27 xp28 xn28 xp29 xn29 xp30 xn30 xp31 xn31 xp32 xn32 xp33 xn33 xp34 xn34 xp35 xn35 xp36 xn36 xp37 xn37 xp38 xn38 xp39 xn39
 .endc
