@@ -32,18 +32,15 @@ XMckna ckn ckp vss vss sg13_lv_nmos w=16u l=0.13u ng=5 m=1  $ one gate after ckp
 XMcknb ckn ckp vdd vdd sg13_lv_pmos w=32u l=0.13u ng=11 m=1  $ rises one gate after ckp falls
 
 * frame clock
-* Five inversions delay the frame clock by 100 to 200 ps, because d0 settles later than
-* half a slot at slow_hot and the frame stage must not sample it early.
-XMfck1n clkd1 clkn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ minimum, delay element
-XMfck1p clkd1 clkn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1  $ minimum, delay element
-XMfck2n clkd2 clkd1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ minimum, delay element
-XMfck2p clkd2 clkd1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1  $ minimum, delay element
-XMfck3n clkd3 clkd2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ minimum, delay element
-XMfck3p clkd3 clkd2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1  $ minimum, delay element
-XMfck4n clkd4 clkd3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ minimum, delay element
-XMfck4p clkd4 clkd3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1  $ minimum, delay element
-XMfck5n clkp clkd4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ drives the three clocked gates of the frame stage
-XMfck5p clkp clkd4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ drives the three clocked gates of the frame stage
+* Two inverters delay the frame stage's sample until q of the selected stage has settled,
+* which it does 130 ps ahead of the sample at slow_hot and N=4, so that frame rises about
+* half a slot after the loads on either side of it.
+XMfck1n clkd1 clkn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ delay element
+XMfck1p clkd1 clkn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ delay element
+XMfck2n clkd2 clkd1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1  $ delay element
+XMfck2p clkd2 clkd1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1  $ delay element
+XMfck3n clkp clkd2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1  $ drives the three clocked gates of the frame stage
+XMfck3p clkp clkd2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  $ as fck3n
 
 * ring length decode
 XMlen2a len2 nsel1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ static, small
@@ -142,8 +139,8 @@ XM3m q3 qb3 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1  $ as stage 0
 XM3n q3 qb3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1  $ as stage 0
 
 * q3 has no stage or feedback to drive, so it gets their gate area as dummy load
-XMdummyn vss q3 vss vss sg13_lv_nmos w=10u l=0.13u ng=3 m=1  $ gate area of fb and the stage input
-XMdummyp vdd q3 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=5 m=1  $ gate area of fb and the stage input
+XMdummyn vss q3 vss vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1  $ gate area of fb, the stage input and the frame select
+XMdummyp vdd q3 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=6 m=1  $ gate area of fb, the stage input and the frame select
 
 * path enables
 * Path k samples the input of ring stage k, so its mux window opens on the same clock edge
@@ -180,44 +177,58 @@ Carm2 arm2 vss 5f  $ estimated wire to the driver
 Carm3 arm3 vss 5f  $ estimated wire to the driver
 
 * frame stage
-XMfra xf d0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  $ small, samples once a frame
-XMfrb xf d0 xfa vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ small
-XMfrc xfa clkp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ small
-XMfrd yfa clkp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ small
-XMfre yf xf yfa vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ small
-XMfrf yf clkp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ small
-XMfrg qbfa clkp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ small
-XMfrh qbf yf qbfa vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ small
-XMfri qbf yf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ small
-XMfrj frame qbf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ drives 10 fF of register input
-XMfrk frame qbf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ drives 10 fF of register input
+* The stage samples q of stage N-2 on the falling clock edge, selected by the ring length
+* inside its input stack. Each select device sits next to xf, so that an unselected leg
+* shares no charge with it.
+XMfra xfp q0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  $ three in series, xf rises before the next sample
+XMfrb xfp len2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  $ static, as fra
+XMfrc xfq q1 xfp vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  $ as fra
+XMfrd xfq len3 xfp vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  $ static, as fra
+XMfre xf q2 xfq vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  $ as fra
+XMfrf xf en4 xfq vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  $ static, as fra
+XMfrg xf len2 xfb0 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ static, selects stage 0 at N=2
+XMfrh xfb0 q0 xfa vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ xf falls well before the sample at slow_hot
+XMfri xf len3 xfb1 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ static, selects stage 1 at N=3
+XMfrj xfb1 q1 xfa vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ as frh
+XMfrk xf en4 xfb2 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ static, selects stage 2 at N=4
+XMfrl xfb2 q2 xfa vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ as frh
+XMfrm xfa clkp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ as frh
+XMfrn yfa clkp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  $ yf rises soon after the sample
+XMfro yf xf yfa vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  $ as frn
+XMfrp yf clkp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ small
+XMfrq qbfa clkp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ small, qbf rises only in the next slot
+XMfrr qbf yf qbfa vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ as frq
+XMfrs qbf yf vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1  $ qbf falls on the timed edge
+XMfrt frame qbf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1  $ drives the clock pin and wire of the logic
+XMfru frame qbf vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1  $ fast rise on the timed edge
 
 * load outputs
-XMld0a load0n q1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1  $ gate area equal to the q0 load terms
-XMld0b load0n q1 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1  $ gate area equal to the q0 load terms
-XMld0c load0 load0n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ drives 10 fF
-XMld0d load0 load0n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ drives 10 fF
-XMld1a load1n q2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1  $ gate area equal to the q0 load terms
-XMld1b load1n q0 load1s vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ wrap term, times load1 at N=2, where the codes have one slot
-XMld1c load1s len2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1  $ static, wide so the series pair pulls down like XMld1a
-XMld1d load1t q2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1  $ gate area equal to the q0 load terms
-XMld1e load1n q0 load1t vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ wrap term, not timed
-XMld1f load1n len2 load1t vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ static, small
-XMld1g load1 load1n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ drives 10 fF
-XMld1h load1 load1n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ drives 10 fF
-XMld2a load2n q3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1  $ gate area equal to the q0 load terms
-XMld2b load2n q0 load2s vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ wrap term, times load2 at N=3
-XMld2c load2s len3 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1  $ static, wide so the series pair pulls down like XMld2a
-XMld2d load2t q3 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1  $ gate area equal to the q0 load terms
-XMld2e load2n q0 load2t vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ wrap term, not timed
-XMld2f load2n len3 load2t vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ static, small
-XMld2g load2 load2n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ drives 10 fF
-XMld2h load2 load2n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ drives 10 fF
-XMld3a load3n q0 load3s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ wrap term, not timed
-XMld3b load3s en4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ static, small
-XMld3c load3n q0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  $ wrap term, not timed
-XMld3d load3n en4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  $ static, small
-XMld3e load3 load3n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ drives 10 fF
-XMld3f load3 load3n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ drives 10 fF
+* load[k] rises three gates after the fast qb fall of stage k, 4 to 41 ps after the pass-on
+* of path k at typ and slow_hot.
+* A stage beyond N holds qb high, so its load stays low.
+XMld0a load0a qb0 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 m=1  $ small, loads qb little
+XMld0b load0a qb0 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=1  $ as ld0a
+XMld0c load0b load0a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1  $ taper
+XMld0d load0b load0a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1  $ taper
+XMld0e load0 load0b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ drives the clock pin and wire of the logic
+XMld0f load0 load0b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1  $ as ld0e
+XMld1a load1a qb1 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 m=1  $ as load0
+XMld1b load1a qb1 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=1  $ as load0
+XMld1c load1b load1a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1  $ as load0
+XMld1d load1b load1a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1  $ as load0
+XMld1e load1 load1b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ as load0
+XMld1f load1 load1b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1  $ as load0
+XMld2a load2a qb2 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 m=1  $ as load0
+XMld2b load2a qb2 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=1  $ as load0
+XMld2c load2b load2a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1  $ as load0
+XMld2d load2b load2a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1  $ as load0
+XMld2e load2 load2b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ as load0
+XMld2f load2 load2b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1  $ as load0
+XMld3a load3a qb3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 m=1  $ as load0
+XMld3b load3a qb3 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=1  $ as load0
+XMld3c load3b load3a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1  $ as load0
+XMld3d load3b load3a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1  $ as load0
+XMld3e load3 load3b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ as load0
+XMld3f load3 load3b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1  $ as load0
 
 .ends elk_ring

@@ -7,10 +7,20 @@
 
 * ring and drivers
 Xring clk hold nsel1 nsel0 arm0 arm1 arm2 arm3 ckp ckn frame load0 load1 load2 load3 vdd 0 elk_ring
-Xdrive0 arm0 ckp0 ckn0 hold hsel1 hsel0 0 0 gp0 gd0 vdd 0 elk_muxdrv
-Xdrive1 arm1 ckp1 ckn1 hold hsel1 hsel0 0 vdd gp1 gd1 vdd 0 elk_muxdrv
-Xdrive2 arm2 ckp2 ckn2 hold hsel1 hsel0 vdd 0 gp2 gd2 vdd 0 elk_muxdrv
-Xdrive3 arm3 ckp3 ckn3 hold hsel1 hsel0 vdd vdd gp3 gd3 vdd 0 elk_muxdrv
+Xdrive0 arm0 ckp0 ckn0 hold hsel1 hsel0 0 0 gp0 gd0 latch0 latchb0 vdd 0 elk_muxdrv
+Xdrive1 arm1 ckp1 ckn1 hold hsel1 hsel0 0 vdd gp1 gd1 latch1 latchb1 vdd 0 elk_muxdrv
+Xdrive2 arm2 ckp2 ckn2 hold hsel1 hsel0 vdd 0 gp2 gd2 latch2 latchb2 vdd 0 elk_muxdrv
+Xdrive3 arm3 ckp3 ckn3 hold hsel1 hsel0 vdd vdd gp3 gd3 latch3 latchb3 vdd 0 elk_muxdrv
+
+* latch clock pairs, ten switch drivers each
+Clatch0 latch0 0 40f
+Clatchb0 latchb0 0 40f
+Clatch1 latch1 0 40f
+Clatchb1 latchb1 0 40f
+Clatch2 latch2 0 40f
+Clatchb2 latchb2 0 40f
+Clatch3 latch3 0 40f
+Clatchb3 latchb3 0 40f
 
 * top-level branches, as in elk_dac
 Xclock ckp ckn ckp0 ckp1 ckp2 ckp3 ckn0 ckn1 ckn2 ckn3 0 elk_clock_star
@@ -30,12 +40,13 @@ Vhold hold 0 0
 Vhsel1 hsel1 0 0
 Vhsel0 hsel0 0 0
 
-* register inputs of the logic
-Cframe frame 0 10f
-Cload0 load0 0 10f
-Cload1 load1 0 10f
-Cload2 load2 0 10f
-Cload3 load3 0 10f
+* clock pins of the logic
+* The routed elk_demux's clock pin and wire capacitance, from the flow bench (make flow).
+Cframe frame 0 20.4f
+Cload0 load0 0 17.3f
+Cload1 load1 0 19.0f
+Cload2 load2 0 13.7f
+Cload3 load3 0 14.9f
 
 * line, back-terminations and pads
 Xload outp outn line 0 elk_load
@@ -96,6 +107,7 @@ Cwired3 gd3 0 20f
 .ic v(xring.q0)={vdd} v(xring.qb0)=0 v(xring.q1)=0 v(xring.qb1)={vdd} v(xring.q2)={vdd} v(xring.qb2)=0 v(xring.q3)=0 v(xring.qb3)={vdd}
 
 .option method=gear reltol=1e-4
+.save v(xring.xf) v(xring.clkp)
 .save v(clk) v(vdd) v(ckp) v(ckn) v(frame) v(load0) v(load1) v(load2) v(load3) v(outp) v(outn) i(vdd)
 .save v(gp0) v(gp1) v(gp2) v(gp3) v(gd0) v(gd1) v(gd2) v(gd3) i(vpass0) i(vpass1) i(vpass2) i(vpass3)
 .save v(xdrive0.a) v(xdrive1.a) v(xdrive2.a) v(xdrive3.a) v(xdrive0.ab) v(xdrive1.ab) v(xdrive2.ab) v(xdrive3.ab)
@@ -335,22 +347,93 @@ foreach n 4 3 2
   end
   echo n$&n one-hot errors $&errors, highest off pass line $&floatmax V
 
-  * frame and load against the windows
-  let slotlast = launch + (n - 1) * period
-  meas tran framerise when v(frame)=$&half rise=1 from=$&slotlast
-  meas tran framefall when v(frame)=$&half fall=1 from=$&framerise
-  let frame_ps = (framerise - slotlast) * 1e12
-  let framefall_ps = (framefall - slotlast - period) * 1e12
-  echo n$&n frame rises $&frame_ps ps into slot N-1, falls $&framefall_ps ps into slot N
+  * loads against the windows they open
+  let loads = vector(4) * 0
+  let lagmin = 1e6
+  let lagmax = -1e6
   let k = 0
   while k < n
-    let slotend = launch + (k + 1) * period
-    let from = slotend - period / 2
+    let opening = launch + k * period + times[6 * k] * 1e-12
+    let from = opening - period / 2
+    let loadrise = 0
     meas tran loadrise when v(load$&k)=$&half rise=1 from=$&from
-    let rise = (loadrise - slotend) * 1e12
-    echo n$&n load$&k rises $&rise ps after its window closes
+    if loadrise < from
+      let const.failures = const.failures + 1
+    end
+    let loads[k] = loadrise
+    let lag = (loadrise - opening) * 1e12
+    if lag < lagmin
+      let lagmin = lag
+    end
+    if lag > lagmax
+      let lagmax = lag
+    end
+    echo n$&n load$&k rises $&lag ps after its window opens
+    if abs(lag) > 50
+      let const.failures = const.failures + 1
+    end
     let k = k + 1
   end
+  let lagspread = lagmax - lagmin
+  echo n$&n load lag $&lagmin to $&lagmax ps, spread $&lagspread ps
+
+  * frame between the loads of slots N-2 and N-1
+  let from = launch + (n - 2.5) * period
+  let framerise = 0
+  let framefall = 0
+  meas tran framerise when v(frame)=$&half rise=1 from=$&from
+  meas tran framefall when v(frame)=$&half fall=1 from=$&framerise
+  if framerise < from
+    let const.failures = const.failures + 1
+  end
+  if framefall < framerise
+    let const.failures = const.failures + 1
+  end
+  let early = loads[n - 2]
+  let late = loads[n - 1]
+  let middle = (early + late) / 2
+  let frame_ps = (framerise - middle) * 1e12
+  let frame_high = (framefall - framerise) / period
+  let frame_gap = (framerise - early) / period
+  let gap_late = (late - framerise) / period
+  if gap_late < frame_gap
+    let frame_gap = gap_late
+  end
+  echo n$&n frame rises $&frame_ps ps after the middle of its loads, $&frame_gap slot from the nearest, high for $&frame_high slot
+  if frame_gap < 0.4
+    let const.failures = const.failures + 1
+  end
+
+  * frame stage input settled ahead of its sample
+  let from = framerise - period
+  let xffall = 0
+  let clkpfall = 0
+  meas tran xffall when v(xring.xf)=$&half fall=1 from=$&from
+  meas tran clkpfall when v(xring.clkp)=$&half fall=1 from=$&xffall
+  if xffall < from
+    let const.failures = const.failures + 1
+  end
+  let sample_ps = (clkpfall - xffall) * 1e12
+  echo n$&n frame stage input settles $&sample_ps ps before its sample
+  if sample_ps < 40
+    let const.failures = const.failures + 1
+  end
+
+  * transfers of the logic, in slots, from the edges above
+  let k = 0
+  while k < n - 1
+    let length = (loads[k] + n * period - framerise) / period
+    echo n$&n transfer frame to rank to load$&k $&length slot
+    let k = k + 1
+  end
+  let length = (loads[0] + n * period - framerise) / period
+  echo n$&n transfer frame to last entry to shadow on load0 $&length slot
+  let last = n - 1
+  let length = (loads[n - 1] - loads[0]) / period
+  echo n$&n transfer shadow on load0 to load$&last $&length slot
+  let prior = n - 2
+  let length = (framerise - loads[n - 2]) / period
+  echo n$&n rank read on load$&prior ahead of frame $&length slot
 
   * supply current of ring and drivers over two frames
   let stopi = launch + 2 * n * period

@@ -7,10 +7,20 @@
 
 * ring and drivers
 Xring clk hold nsel1 nsel0 arm0 arm1 arm2 arm3 ckp ckn frame load0 load1 load2 load3 vdd 0 elk_ring
-Xdrive0 arm0 ckp0 ckn0 hold hsel1 hsel0 0 0 gp0 gd0 vdd 0 elk_muxdrv
-Xdrive1 arm1 ckp1 ckn1 hold hsel1 hsel0 0 vdd gp1 gd1 vdd 0 elk_muxdrv
-Xdrive2 arm2 ckp2 ckn2 hold hsel1 hsel0 vdd 0 gp2 gd2 vdd 0 elk_muxdrv
-Xdrive3 arm3 ckp3 ckn3 hold hsel1 hsel0 vdd vdd gp3 gd3 vdd 0 elk_muxdrv
+Xdrive0 arm0 ckp0 ckn0 hold hsel1 hsel0 0 0 gp0 gd0 latch0 latchb0 vdd 0 elk_muxdrv
+Xdrive1 arm1 ckp1 ckn1 hold hsel1 hsel0 0 vdd gp1 gd1 latch1 latchb1 vdd 0 elk_muxdrv
+Xdrive2 arm2 ckp2 ckn2 hold hsel1 hsel0 vdd 0 gp2 gd2 latch2 latchb2 vdd 0 elk_muxdrv
+Xdrive3 arm3 ckp3 ckn3 hold hsel1 hsel0 vdd vdd gp3 gd3 latch3 latchb3 vdd 0 elk_muxdrv
+
+* latch clock pairs, ten switch drivers each
+Clatch0 latch0 0 40f
+Clatchb0 latchb0 0 40f
+Clatch1 latch1 0 40f
+Clatchb1 latchb1 0 40f
+Clatch2 latch2 0 40f
+Clatchb2 latchb2 0 40f
+Clatch3 latch3 0 40f
+Clatchb3 latchb3 0 40f
 
 * top-level branches, as in elk_dac, equal
 Xclock ckp ckn ckp0 ckp1 ckp2 ckp3 ckn0 ckn1 ckn2 ckn3 0 elk_clock_star
@@ -30,12 +40,13 @@ Vhold hold 0 0
 Vhsel1 hsel1 0 0
 Vhsel0 hsel0 0 0
 
-* register inputs of the logic
-Cframe frame 0 10f
-Cload0 load0 0 10f
-Cload1 load1 0 10f
-Cload2 load2 0 10f
-Cload3 load3 0 10f
+* clock pins of the logic
+* The routed elk_demux's clock pin and wire capacitance, from the flow bench (make flow).
+Cframe frame 0 20.4f
+Cload0 load0 0 17.3f
+Cload1 load1 0 19.0f
+Cload2 load2 0 13.7f
+Cload3 load3 0 14.9f
 
 * line, back-terminations and pads
 Xload outp outn line 0 elk_load
