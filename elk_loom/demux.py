@@ -33,6 +33,7 @@ class Demux:
 
     def clear(self):
         self.rank = [0] * PATHS
+        self.last_entry = 0
         self.shadow = 0
         self.code = [0] * PATHS
 
@@ -42,30 +43,33 @@ class Demux:
         if not rst_n:
             self.clear()
 
+        # a path beyond N is held at code 0 through its register's reset
+        for k in range(path_count(nsel), PATHS):
+            self.code[k] = 0
+
     def edges(self, frame, loads):
         # Take every register's input before any of them moves, because
         # edges on the same step are simultaneous in the RTL.
         if not self.rst_n:
             return
-        last = path_count(self.nsel) - 1
-        rank, shadow = list(self.rank), self.shadow
+        active = path_count(self.nsel)
+        last = active - 1
+        rank, last_entry, shadow = list(self.rank), self.last_entry, self.shadow
 
-        # rank on frame
+        # rank and the last path's entry on frame, in the mode of that edge
         if frame is not None:
-            active = path_count(self.nsel)
             self.rank = [decode(s) if k < active else 0 for k, s in enumerate(frame)]
+            self.last_entry = decode(frame[last])
 
         # path 0 and the shadow on load[0]
         if 0 in loads:
             self.code[0] = rank[0]
-            self.shadow = rank[last]
+            self.shadow = last_entry
 
-        # paths 1 to 3, the last one from the shadow
+        # paths 1 to 3, the last one and path 3 from the shadow
         for k in loads:
-            if k > 0:
-                self.code[k] = shadow if k == last else rank[k]
+            if 0 < k < active:
+                self.code[k] = shadow if k in (last, PATHS - 1) else rank[k]
 
     def outputs(self):
-        # a path beyond N shows code 0 whatever its register holds
-        active = path_count(self.nsel)
-        return [code if k < active else 0 for k, code in enumerate(self.code)]
+        return list(self.code)

@@ -58,16 +58,20 @@ class Ring:
         en3, en4, _, _ = self.lengths(nsel)
         return int(not (self.q[0] or (self.q[1] and en3) or (self.q[2] and en4)))
 
+    def frame_select(self, nsel):
+        # q of stage N-2, which the frame stage samples on the falling clock edge
+        _, en4, len2, len3 = self.lengths(nsel)
+        q = self.q
+        return int((q[0] and len2) or (q[1] and len3) or (q[2] and en4))
+
     def clock(self, nsel):
         en3, en4, _, _ = self.lengths(nsel)
         q = self.q
         self.q = [self.d0(nsel), q[0], q[1] & en3, q[2] & en4]
 
     def loads(self, nsel):
-        _, en4, len2, len3 = self.lengths(nsel)
-        q = self.q
-        bits = [q[1], q[2] | (q[0] & len2), q[3] | (q[0] & len3), q[0] & en4]
-        return sum(bit << k for k, bit in enumerate(bits))
+        # load[k] is stage k itself, low beyond N
+        return sum(bit << k for k, bit in enumerate(self.q))
 
 
 def schedule(plan, seed):
@@ -113,15 +117,15 @@ def stimulus(plan=PLAN, seed=SEED):
         rst_n = rst_at.get(tick, rst_n)
 
         # Hold the frame's samples only around its edge
-        if phase == 1 and not frame and ring.d0(nsel) and tick > QUARTERS:
+        if phase == 1 and not frame and ring.frame_select(nsel) and tick > QUARTERS:
             samples = [rng.randrange(64) for _ in range(demux.PATHS)]
         if phase == 3 and rose == tick - 1:
             samples = [rng.randrange(64) for _ in range(demux.PATHS)]
 
         if phase == 2 and tick > QUARTERS:
-            if ring.d0(nsel) and not frame:
+            if ring.frame_select(nsel) and not frame:
                 rose = tick
-            frame = ring.d0(nsel)
+            frame = ring.frame_select(nsel)
         if tick >= QUARTERS:
             load = ring.loads(nsel)
 
@@ -149,11 +153,11 @@ def reset_stimulus(nsel, seed):
         phase = tick % QUARTERS
         if phase == 0 and tick > QUARTERS:
             ring.clock(nsel)
-        if phase == 1 and not frame and ring.d0(nsel):
+        if phase == 1 and not frame and ring.frame_select(nsel):
             samples = tuple(rng.randrange(64) for _ in range(demux.PATHS))
         if phase == 2:
-            rose = ring.d0(nsel) and not frame
-            frame = ring.d0(nsel)
+            rose = ring.frame_select(nsel) and not frame
+            frame = ring.frame_select(nsel)
         if phase == 3 and rose and release is None and tick > QUARTERS * RESET_FRAMES * paths:
             release = tick
             rst_n = 1
@@ -235,7 +239,7 @@ def settled_at(steps):
 def compare(steps, records):
     expected = expected_records(steps)
     seen = {}
-    failures = {"mismatch": 0, "missing": 0, "extra": 0, "latency": 0, "idle path": 0}
+    failures = {"mismatch": 0, "missing": 0, "extra": 0, "latency": 0, "idle path": 0, "unchecked mode": 0}
 
     # every record against the model
     for record in records:
@@ -256,23 +260,65 @@ def compare(steps, records):
     by_tick = {step.tick: step for step in steps}
     frames = {key[1] for key in expected if key[0] == "frame"}
     settled = settled_at(steps)
-    checked = 0
+    checked = {step.nsel: 0 for step in steps}
     for (kind, tick), record in seen.items():
         if not kind.startswith("load"):
             continue
         k = int(kind[-1])
-        paths = demux.path_count(by_tick[tick].nsel)
+        nsel = by_tick[tick].nsel
+        paths = demux.path_count(nsel)
         written = tick - (QUARTERS * k + QUARTERS + QUARTERS // 2)
         if k >= paths or settled[tick] >= written - SETTLED or written < SETTLED:
             continue
-        checked += 1
+        checked[nsel] += 1
         codes = path_codes(record.bits)
         if written not in frames:
             failures["latency"] += 1
         elif codes[k] != format(demux.decode(by_tick[written].samples[k]), f"0{demux.CELLS}b"):
             failures["latency"] += 1
         failures["idle path"] += sum(1 for j in range(paths, demux.PATHS) if codes[j] != "0" * demux.CELLS)
+
+    # a mode whose latency check compared nothing has not been checked
+    failures["unchecked mode"] = sum(1 for count in checked.values() if count == 0)
     return failures, checked
+
+
+def rising_edges(steps):
+    # ticks of every rising clock edge, by clock name, in settled stretches of each nsel
+    settled = settled_at(steps)
+    edges = {}
+    previous = steps[0]
+    for step in steps:
+        clocks = {"frame": step.frame and not previous.frame}
+        for k in range(demux.PATHS):
+            clocks[f"load{k}"] = (step.load >> k) & 1 and not (previous.load >> k) & 1
+        for name, rose in clocks.items():
+            if rose and settled[step.tick] < step.tick - SETTLED:
+                edges.setdefault(step.nsel, {}).setdefault(name, []).append(step.tick)
+        previous = step
+    return edges
+
+
+def transfers(steps):
+    # shortest length in slots of every register transfer, for each nsel
+    result = {}
+    for nsel, edges in sorted(rising_edges(steps).items()):
+        last = demux.path_count(nsel) - 1
+        pairs = [("frame to rank", "frame", "frame"),
+                 ("frame to last entry", "frame", "frame"),
+                 ("last entry to shadow on load[0]", "frame", "load0"),
+                 (f"shadow to load[{last}]", "load0", f"load{last}")]
+        pairs += [(f"rank to load[{k}]", "frame", f"load{k}") for k in range(last)]
+        lengths = []
+        for name, launch, capture in pairs:
+            captures = edges.get(capture, [])
+            gaps = [next((c for c in captures if c > tick), None) for tick in edges.get(launch, [])]
+            gaps = [c - tick for c, tick in zip(gaps, edges.get(launch, [])) if c is not None]
+            if not gaps:
+                raise ValueError(f"nsel {nsel:02b}: no {launch} edge followed by {capture}")
+            lengths.append((name, min(gaps) / QUARTERS))
+        result[nsel] = lengths
+    return result
 
 
 def unknown_bits(records):
@@ -310,10 +356,17 @@ def logic_bench(folder):
          "+verilator+seed+7", "+verilator+rand+reset+2"],
         folder / "replay.log", "running the Verilator bench")
 
+    # Register transfers of the stimulus
+    for nsel, lengths in transfers(steps).items():
+        for name, slots in lengths:
+            print(f"logic: N={demux.path_count(nsel)} (nsel {nsel:02b}) {name}, {slots:.2f} slot", flush=True)
+
     # Compare with the model
     records = read_trace(trace_file)
     failures, checked = compare(steps, records)
-    print(f"logic: {len(records)} records, {checked} load edges under the latency check", flush=True)
+    print(f"logic: {len(records)} records", flush=True)
+    for nsel, count in sorted(checked.items()):
+        print(f"logic: nsel {nsel:02b}, {count} load edges under the latency check", flush=True)
     for name, count in failures.items():
         print(f"logic: {name} failures {count}", flush=True)
     return sum(failures.values())

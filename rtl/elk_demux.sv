@@ -18,25 +18,26 @@ module elk_demux (
     return cells;
   endfunction
 
-  // Paths in use and the last of them
+  // Paths in use, and the last of them below path 3
   logic [3:0] active;
-  logic [3:1] last;
+  logic [2:1] last;
 
   always_comb
     case (nsel)
-      2'b00:   begin active = 4'b0011; last = 3'b001; end
-      2'b01:   begin active = 4'b0111; last = 3'b010; end
-      default: begin active = 4'b1111; last = 3'b100; end
+      2'b00:   begin active = 4'b0011; last = 2'b01; end
+      2'b01:   begin active = 4'b0111; last = 2'b10; end
+      default: begin active = 4'b1111; last = 2'b00; end
     endcase
 
-  // Rank, written on frame
-  logic [3:0][9:0] rank;
+  // Rank of paths 0 to 2, written on frame
+  // Path 3 is in use only at N=4, where it is the last path and takes the shadow.
+  logic [2:0][9:0] rank;
 
   always_ff @(posedge frame or negedge rst_n)
     if (!rst_n)
       rank <= '0;
     else
-      for (int k = 0; k < 4; k++)
+      for (int k = 0; k < 3; k++)
         rank[k] <= active[k] ? decode(samples[k]) : 10'd0;
 
   // Entry of the last path, also written on frame
@@ -79,13 +80,20 @@ module elk_demux (
   assign clear_n = {3{rst_n}} & active[3:1];
 
   for (genvar k = 1; k < 4; k++) begin : path
+    logic [9:0] next;
     logic [9:0] held;
+
+    if (k == 3) begin : shadow_only
+      assign next = shadow;
+    end else begin : rank_or_shadow
+      assign next = last[k] ? shadow : rank[k];
+    end
 
     always_ff @(posedge load[k] or negedge clear_n[k])
       if (!clear_n[k])
         held <= '0;
       else
-        held <= last[k] ? shadow : rank[k];
+        held <= next;
 
     assign code[10*k +: 10] = held;
   end

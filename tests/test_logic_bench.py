@@ -56,6 +56,32 @@ def test_model_by_hand(nsel, events, codes):
     assert drive(nsel, events) == codes
 
 
+def test_last_entry_follows_the_mode_of_its_frame():
+    print("frame at N=2, then N=3 before load[0]: path 2 plays the entry of path 1")
+    model = demux.Demux()
+    model.inputs(0, 0b00)
+    model.inputs(1, 0b00)
+    model.edges(SAMPLES, [])
+    model.inputs(1, 0b01)
+    model.edges(None, [0])
+    model.edges(None, [2])
+    assert model.outputs() == [demux.decode(SAMPLES[0]), 0, demux.decode(SAMPLES[1]), 0]
+
+
+def test_idle_path_cleared_by_the_mode():
+    print("N=4 path 3 loaded, then N=3 clears it, then N=4 again before its next load")
+    model = demux.Demux()
+    model.inputs(0, 0b10)
+    model.inputs(1, 0b10)
+    model.edges(SAMPLES, [])
+    model.edges(None, [0])
+    model.edges(None, [3])
+    assert model.outputs()[3] == demux.decode(SAMPLES[3])
+    model.inputs(1, 0b01)
+    model.inputs(1, 0b10)
+    assert model.outputs()[3] == 0
+
+
 def test_idle_paths_written_zero():
     print("N=2: load[2] after a frame takes code 0")
     assert drive(0b00, ["frame", 2, 3]) == [0, 0, 0, 0]
@@ -63,16 +89,29 @@ def test_idle_paths_written_zero():
 
 @pytest.mark.parametrize("nsel", [0b00, 0b01, 0b10])
 def test_ring_order(nsel):
-    print(f"nsel {nsel:02b}: frame half a slot before load[N-1], two before load[0]")
+    print(f"nsel {nsel:02b}: frame half a slot after load[N-2] and before load[N-1], 1.5 slots before load[0]")
     steps = one_mode(nsel)
     paths = demux.path_count(nsel)
     expected = logic_bench.expected_records(steps)
     frames = sorted(tick for kind, tick in expected if kind == "frame")[4:-2]
     assert frames
     for tick in frames:
+        assert tick % logic_bench.QUARTERS == 2
+        assert (f"load{paths - 2}", tick - 2) in expected
         assert (f"load{paths - 1}", tick + 2) in expected
         assert ("load0", tick + 6) in expected
         assert not any((kind, tick) in expected for kind in ("load0", "load1", "load2", "load3"))
+
+
+@pytest.mark.parametrize("nsel", [0b00, 0b01, 0b10])
+def test_load_rises_with_its_stage(nsel):
+    print(f"nsel {nsel:02b}: load[k] rises on the clock edge that makes stage k high, one at a time")
+    ring = logic_bench.Ring(tokens=(1, 0, 0, 0))
+    paths = demux.path_count(nsel)
+    for edge in range(3 * paths):
+        assert ring.loads(nsel) == 1 << (edge % paths)
+        assert ring.frame_select(nsel) == int(edge % paths == paths - 2)
+        ring.clock(nsel)
 
 
 @pytest.mark.parametrize("nsel", [0b00, 0b01, 0b11])
@@ -81,7 +120,36 @@ def test_clean_trace_passes(nsel):
     failures, checked = logic_bench.compare(steps, clean_records(steps))
     print(f"nsel {nsel:02b}: {failures}, {checked} load edges checked")
     assert sum(failures.values()) == 0
-    assert checked > 20 * demux.path_count(nsel)
+    assert checked[nsel] > 20 * demux.path_count(nsel)
+
+
+def test_latency_check_that_compares_nothing_fails():
+    print("N=3 for three frames, never settled long enough to compare an edge")
+    steps = logic_bench.stimulus(plan=((0b01, 3, "reset"),), seed=3)
+    failures, checked = logic_bench.compare(steps, clean_records(steps))
+    assert checked == {0b01: 0}
+    assert failures["unchecked mode"] == 1
+
+
+@pytest.mark.parametrize("nsel, lengths", [
+    (0b00, {"last entry to shadow on load[0]": 1.5, "shadow to load[1]": 1.0, "rank to load[0]": 1.5,
+            "frame to rank": 2.0}),
+    (0b01, {"shadow to load[2]": 2.0, "rank to load[0]": 1.5, "rank to load[1]": 2.5}),
+    (0b10, {"last entry to shadow on load[0]": 1.5, "shadow to load[3]": 3.0, "rank to load[0]": 1.5,
+            "rank to load[2]": 3.5, "frame to last entry": 4.0}),
+])
+def test_transfer_lengths(nsel, lengths):
+    print(f"nsel {nsel:02b}: {lengths}")
+    found = dict(logic_bench.transfers(one_mode(nsel))[nsel])
+    for name, slots in lengths.items():
+        assert found[name] == pytest.approx(slots)
+
+
+def test_transfers_without_loads_fail():
+    print("a stimulus whose loads never rise")
+    steps = [step._replace(load=0) for step in one_mode(0b01)]
+    with pytest.raises(ValueError):
+        logic_bench.transfers(steps)
 
 
 def test_swapped_paths_fail():
