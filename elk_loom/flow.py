@@ -23,6 +23,8 @@ TYPICAL = "sg13g2_stdcell_typ_1p20V_25C.lib"
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 TOOLS = ("make", "yosys", "openroad", "sta", "klayout")
 CODE_PINS = 10
+CHECKS = ("unconstrained_endpoints", "loops", "no_clock", "multiple_clock", "generated_clocks")
+CAP_NETS = ("frame", "load[0]", "load[1]", "load[2]", "load[3]")
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)")
 
 
@@ -47,10 +49,12 @@ def parse_violations(text):
 def parse_timing(text, paths):
     worst = {}
     code = {"max": {}, "min": {}}
+    checks = {}
+    caps = {}
     done = False
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0] not in ("elk_timing", "elk_code"):
+        if not words or words[0] not in ("elk_timing", "elk_code", "elk_check", "elk_cap"):
             continue
         if words[0] == "elk_timing" and words[1:] == ["done"]:
             done = True
@@ -58,6 +62,10 @@ def parse_timing(text, paths):
             worst[words[1]] = number(words[2])
         elif words[0] == "elk_code" and len(words) == 5 and words[2] in code:
             code[words[2]][words[1]] = (number(words[3]), number(words[4]))
+        elif words[0] == "elk_check" and len(words) == 3 and words[1] in CHECKS and words[2].isdigit():
+            checks[words[1]] = int(words[2])
+        elif words[0] == "elk_cap" and len(words) == 4 and words[1] in CAP_NETS:
+            caps[words[1]] = number(words[2]) + number(words[3])
         else:
             raise FlowError(f"unread timing line: {line.strip()}")
 
@@ -67,6 +75,12 @@ def parse_timing(text, paths):
     for check in ("setup", "hold"):
         if check not in worst:
             raise FlowError(f"the timing run gives no {check} slack")
+    for category in CHECKS:
+        if category not in checks:
+            raise FlowError(f"the timing run gives no count of {category}")
+    for net in CAP_NETS:
+        if net not in caps:
+            raise FlowError(f"the timing run gives no capacitance of {net}")
     expected = {f"code[{bit}]" for bit in range(CODE_PINS * paths)}
     for check, pins in code.items():
         if set(pins) != expected:
@@ -77,9 +91,69 @@ def parse_timing(text, paths):
         "setup": worst["setup"],
         "hold": worst["hold"],
         "code_slack": min(slack for slack, _ in code["max"].values()),
+        "code_hold_slack": min(slack for slack, _ in code["min"].values()),
         "code_delay_max": max(delay for _, delay in code["max"].values()),
         "code_delay_min": min(delay for _, delay in code["min"].values()),
+        "checks": checks,
+        "caps": caps,
     }
+
+
+def summary(figures, typical):
+    # figures maps (corner, paths) to parse_timing results, typical maps paths to the
+    # typical library's results, which time the code delay only
+    lines = []
+    for (corner, paths), result in figures.items():
+        prefix = f"n{paths}_{corner}"
+        lines += [
+            (f"{prefix}_setup_slack_ns", result["setup"]),
+            (f"{prefix}_hold_slack_ns", result["hold"]),
+            (f"{prefix}_load_to_code_slack_ns", result["code_slack"]),
+            (f"{prefix}_load_to_code_hold_slack_ns", result["code_hold_slack"]),
+            (f"{prefix}_code_delay_ns", result["code_delay_max"]),
+            (f"{prefix}_code_delay_min_ns", result["code_delay_min"]),
+        ]
+
+    # worst over modes and corners
+    results = list(figures.values())
+    lines += [
+        ("setup_slack_ns", min(r["setup"] for r in results)),
+        ("hold_slack_ns", min(r["hold"] for r in results)),
+        ("load_to_code_slack_ns", min(r["code_slack"] for r in results)),
+        ("load_to_code_hold_slack_ns", min(r["code_hold_slack"] for r in results)),
+    ]
+    everything = results + list(typical.values())
+    for category in CHECKS:
+        lines.append((f"check_{category}", max(r["checks"][category] for r in everything)))
+
+    # code delay at each library, for the benches' d_cosim delay
+    by_library = {corner: [r for (c, _), r in figures.items() if c == corner] for corner in LIBERTY}
+    by_library["typ"] = list(typical.values())
+    for corner in ("slow", "typ", "fast"):
+        if not by_library[corner]:
+            raise FlowError(f"no timing run at the {corner} library")
+        lines.append((f"code_delay_{corner}_ns", max(r["code_delay_max"] for r in by_library[corner])))
+        lines.append((f"code_delay_{corner}_min_ns", min(r["code_delay_min"] for r in by_library[corner])))
+
+    # clock pin and wire capacitance, the largest over the libraries
+    for net in CAP_NETS:
+        name = net.replace("[", "").replace("]", "")
+        lines.append((f"{name}_load_ff", max(r["caps"][net] for r in everything)))
+    return lines
+
+
+def check_constraints(lines):
+    # Unconstrained endpoints, loops and clock problems fail the bench outright.
+    problems = [f"{name} {value}" for name, value in lines if name.startswith("check_") and value]
+    if problems:
+        raise FlowError(f"the constraints are incomplete: {', '.join(problems)}")
+
+
+def format_figure(name, value):
+    if isinstance(value, int):
+        return f"{name} = {value}"
+    digits = 2 if name.endswith("_ff") else 4
+    return f"{name} = {value:.{digits}f}"
 
 
 def run(command, log, env=None):
@@ -140,27 +214,18 @@ def main():
     for corner in LIBERTY:
         for paths, fs_mhz in plan.MODES:
             print(f"flow: timing N={paths} at {fs_mhz:g} MS/s, {corner} corner", flush=True)
-            result = time_mode(work, results, flow_home, corner, paths)
-            figures[corner, paths] = result
-            print(f"n{paths}_{corner}_setup_slack_ns = {result['setup']:.4f}")
-            print(f"n{paths}_{corner}_hold_slack_ns = {result['hold']:.4f}")
-            print(f"n{paths}_{corner}_load_to_code_slack_ns = {result['code_slack']:.4f}")
-            print(f"n{paths}_{corner}_code_delay_ns = {result['code_delay_max']:.4f}")
-            print(f"n{paths}_{corner}_code_delay_min_ns = {result['code_delay_min']:.4f}")
+            figures[corner, paths] = time_mode(work, results, flow_home, corner, paths)
 
-    # worst over modes and corners
-    print(f"setup_slack_ns = {min(r['setup'] for r in figures.values()):.4f}")
-    print(f"hold_slack_ns = {min(r['hold'] for r in figures.values()):.4f}")
-    print(f"load_to_code_slack_ns = {min(r['code_slack'] for r in figures.values()):.4f}")
-    for corner in LIBERTY:
-        modes = [r for (c, _), r in figures.items() if c == corner]
-        print(f"code_delay_{corner}_ns = {max(r['code_delay_max'] for r in modes):.4f}")
-        print(f"code_delay_{corner}_min_ns = {min(r['code_delay_min'] for r in modes):.4f}")
+    # the typical library for the code delay alone
+    typical = {}
+    for paths, fs_mhz in plan.MODES:
+        print(f"flow: timing N={paths} at {fs_mhz:g} MS/s, typical library", flush=True)
+        typical[paths] = time_mode(work, results, flow_home, "typ", paths)
 
-    # code delay at the typical library too, for the benches' d_cosim delay
-    typical = [time_mode(work, results, flow_home, "typ", paths) for paths, _ in plan.MODES]
-    print(f"code_delay_typ_ns = {max(r['code_delay_max'] for r in typical):.4f}")
-    print(f"code_delay_typ_min_ns = {min(r['code_delay_min'] for r in typical):.4f}")
+    lines = summary(figures, typical)
+    for name, value in lines:
+        print(format_figure(name, value))
+    check_constraints(lines)
 
 
 if __name__ == "__main__":

@@ -40,6 +40,9 @@ export CTS_BUF_LIST = sg13g2_buf_8 sg13g2_buf_16
 export DONT_BUFFER_PORTS = 1
 
 # repair
+# Keep hold repair to the shortest delay cell. The samples' hold at the slow corner needs
+# about 0.2 ns, and the 0.6 ns of the longer delay cells broke their setup at N=2.
+export DONT_USE_CELLS = sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.02
 export TNS_END_PERCENT = 100

@@ -1,40 +1,49 @@
 # elk_demux clocks and budgets
 
-# The calling SDC sets nsel, paths and slot (ns) for the ring clocks, and port_paths
-# and port_slot for the mode whose budgets hold at the ports.
+# The calling SDC sets nsel, paths and slot (ns) of its mode.
 set period [expr {$paths * $slot}]
 
 # ring clocks
-# frame rises in the middle of slot N-1 and is high for one slot. load[k] rises at
-# the end of slot k and is high for one slot, so load[N-1] rises as slot 0 begins.
+# load[k] rises as path k's window opens, at the start of slot k, and frame rises in the
+# middle of slot N-2. Each is high for one slot. A load beyond N keeps a clock, so that no
+# register is left unclocked, and is declared false below.
 create_clock -name frame -period $period \
-  -waveform [list [expr {($paths - 0.5) * $slot}] [expr {($paths + 0.5) * $slot}]] \
+  -waveform [list [expr {($paths - 1.5) * $slot}] [expr {($paths - 0.5) * $slot}]] \
   [get_ports frame]
-for {set k 0} {$k < $paths} {incr k} {
-  set rise [expr {$k == $paths - 1 ? 0.0 : ($k + 1) * $slot}]
+for {set k 0} {$k < 4} {incr k} {
+  set rise [expr {$k < $paths ? $k * $slot : 0.0}]
   create_clock -name load$k -period $period \
     -waveform [list $rise [expr {$rise + $slot}]] [get_ports "load\[$k\]"]
 }
 set_input_transition 0.1 [get_ports {frame load[*]}]
 
 # ring edges against their ideal places
-# The ring's frame stage runs late against its loads. Counted from the loads on either
-# side, frame rose 80 to 100 ps after the middle of its slot in the ring's block deck at
-# typ, N=4, and the slow_hot figures of the ring put it about 170 ps late, so every
-# transfer from frame to a load loses 0.17 ns. The loads lie within 50 ps of their places.
-set loads [get_clocks load*]
-set_clock_uncertainty -setup 0.17 -from [get_clocks frame] -to $loads
+# In the ring's block deck at typ and slow_hot, every mode, the loads lag their windows'
+# openings by 4 to 41 ps and lie within 0.03 ns of each other, and frame rises 0.01 to
+# 0.03 ns after the middle of its loads. A transfer from frame loses frame's lateness and
+# the loads' spread on setup, taken here with 0.03 ns to spare for the corners not run,
+# and the spread alone on hold.
+set loads {}
+for {set k 0} {$k < $paths} {incr k} {
+  lappend loads [get_clocks load$k]
+}
+set_clock_uncertainty -setup 0.09 -from [get_clocks frame] -to $loads
+set_clock_uncertainty -hold 0.03 -from [get_clocks frame] -to $loads
 foreach launch $loads {
   foreach capture $loads {
     if {$launch ne $capture} {
-      set_clock_uncertainty 0.05 -from $launch -to $capture
+      set_clock_uncertainty 0.03 -from $launch -to $capture
     }
   }
 }
 
-# idle loads
+# idle paths
+# Beyond N the ring holds load[k] low and the mode holds path k's register in reset, so
+# nothing is timed through it and its code pins stay at 0.
 for {set k $paths} {$k < 4} {incr k} {
-  set_case_analysis 0 [get_ports "load\[$k\]"]
+  set_false_path -from [get_clocks load$k]
+  set_false_path -to [get_clocks load$k]
+  set_case_analysis 0 [get_ports "code\[[expr {10 * $k}]:[expr {10 * $k + 9}]\]"]
 }
 
 # derate
@@ -42,13 +51,14 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # samples
-# The chip's logic launches the samples from frame and has the same delay in every mode,
-# so it is given half of the shortest frame (N=2) in each. The earliest change is the
-# sending register's clock-to-output at the fast corner, with no clock tree of its own.
-set sample_delay 0.82
+# The chip's logic launches the samples from frame with the same delay in every mode,
+# which leaves them half of the shortest frame (N=2), 0.82 ns, before the edge that takes
+# them. Every mode gets that same 0.82 ns, so that the build, timed at N=4, repairs for
+# N=2. The earliest change is the sending register's clock-to-output at the fast corner,
+# with no clock tree of its own.
+set sample_setup 0.82
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {samples[*] rst_n}]
-set_input_delay -max [expr {$period - $port_paths * $port_slot + $sample_delay}] \
-  -clock frame [get_ports {samples[*]}]
+set_input_delay -max [expr {$period - $sample_setup}] -clock frame [get_ports {samples[*]}]
 set_input_delay -min 0.1 -clock frame [get_ports {samples[*]}]
 
 # reset
@@ -62,19 +72,25 @@ set_case_analysis [expr {($nsel >> 1) & 1}] [get_ports {nsel[1]}]
 set_case_analysis [expr {$nsel & 1}] [get_ports {nsel[0]}]
 
 # code pins
-# Path k's code must be stable N-1 slots after load[k], less 0.12 ns for the switch
-# driver and 0.25 ns for the path's handover and settling. These two figures are the
-# budget of the analog path, not measured delays. A code may move as soon as load[k]
-# rises, because path k's window closes at that edge.
-set switch_driver 0.12
-set path_settling 0.25
-set code_budget [expr {($port_paths - 1) * $port_slot - $switch_driver - $path_settling}]
+# Path k's code waits at its switch drivers' latches, which close as window k opens and
+# open when it ends. The switches must then settle 400 ps before the path's next window,
+# N slots after the one that load[k] opens, so the latest arrival counted from load[k] is
+# N slots less the load's lag behind its window (at most 0.05 ns in the ring's block
+# deck), the latch and driver delay and those 400 ps. The latch and driver delay is a
+# budget until the latch is characterised.
+# The earliest arrival is the latch's closing. load[k] lags its window in the block deck,
+# so the latch closes before it, and 0.05 ns is left for the latch's hold.
+set load_lag 0.05
+set latch_driver 0.2
+set switch_settling 0.4
+set latch_closing 0.05
+set code_margin [expr {$load_lag + $latch_driver + $switch_settling}]
 set_load 0.04 [get_ports {code[*]}]
 for {set k 0} {$k < $paths} {incr k} {
   set pins {}
   for {set bit 0} {$bit < 10} {incr bit} {
     lappend pins "code\[[expr {10 * $k + $bit}]\]"
   }
-  set_output_delay -max [expr {$period - $code_budget}] -clock load$k [get_ports $pins]
-  set_output_delay -min 0.0 -clock load$k [get_ports $pins]
+  set_output_delay -max $code_margin -clock load$k [get_ports $pins]
+  set_output_delay -min [expr {-$latch_closing}] -clock load$k [get_ports $pins]
 }

@@ -3,6 +3,4 @@
 set nsel 0
 set paths 2
 set slot [expr {1.0 / 1.22}]
-set port_paths $paths
-set port_slot $slot
 source [file join [file dirname [file normalize [info script]]] constraints.tcl]

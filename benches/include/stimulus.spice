@@ -22,6 +22,16 @@ Rlinen outn vdd 50
 Cpadp outp 0 200f
 Cpadn outn 0 200f
 
+* clock pins of the logic
+* A bridge input has no capacitance, so each ring output carries the routed elk_demux's
+* clock pin and wire capacitance, the largest over the flow's libraries (make flow,
+* frame_load_ff and load0_load_ff to load3_load_ff).
+Cframe frame 0 20.4f
+Cload0 load0 0 17.3f
+Cload1 load1 0 19.0f
+Cload2 load2 0 13.7f
+Cload3 load3 0 14.9f
+
 * logic through d_cosim
 Aring [rst_n nsel1 nsel0 frame load3 load2 load1 load0 pat1 pat0]
 + [logic_rst logic_nsel1 logic_nsel0 logic_frame logic_load3 logic_load2 logic_load1 logic_load0 logic_pat1 logic_pat0]
@@ -46,10 +56,16 @@ Acode [
 + ] code_bridge
 
 .model ring_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-* The output delay is the routed elk_demux's largest delay from a load pin to a code pin,
-* from the flow bench (make flow): 0.735 ns on the slow library, 0.482 ns on the typical and
-* 0.332 ns on the fast, with the clock tree and a 5 % derate. The supply picks the library.
-.param cosim_delay = {vdd < 1.14 ? 0.735n : (vdd > 1.26 ? 0.332n : 0.482n)}
+
+* d_cosim output delay
+* The routed elk_demux's delay from a load pin to a code pin, with the clock tree and a 5 %
+* derate, from the flow bench (make flow, code_delay_slow_ns to code_delay_fast_min_ns).
+* The supply picks the library. The largest delay is the default, and cosim_delay_pick=1
+* takes the smallest instead.
+.param cosim_delay_pick=0
+.param cosim_delay_max = {vdd < 1.14 ? 0.767n : (vdd > 1.26 ? 0.342n : 0.503n)}
+.param cosim_delay_min = {vdd < 1.14 ? 0.623n : (vdd > 1.26 ? 0.280n : 0.403n)}
+.param cosim_delay = {cosim_delay_pick > 0.5 ? cosim_delay_min : cosim_delay_max}
 .model elk_logic d_cosim(simulation="$ROOT/build/logic/elk_cosim.so" delay={cosim_delay})
 .model code_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=40p t_fall=40p)
 
