@@ -196,6 +196,91 @@ Still open:
        closed-form timing tone within 0.3 dB, in the model and through a
        synthetic transistor record. The tone bench's records on five
        samples, doc/notes/model-agreement.md.
+   * - R19
+     - At N=2 a path dumps for one slot, so with the routed logic's 0.735 ns
+       at the slow corner its codes reached the switch drivers 45 to 53 ps
+       before its next window and settled inside it, which the slot-end
+       readings did not see.
+     - high
+     - A transmission-gate latch ahead of each whole switch driver, opaque
+       while its path passes and transparent in hold mode, clocked from the
+       pass line's taper in elk_muxdrv. load[k] rises at the opening of
+       window k and frame one slot earlier.
+     - benches/blocks/timing/swdrv_latch.sp (no switch moves while the latch
+       is closed, at typ, fast_cold and slow_hot); the code_margin row
+       (func's code_margin_ps at xp and xn of every cell, every mode and
+       corner); func's switch-edge check inside each window and its pattern,
+       in which every thermometer bit falls; flow_setup_slack and
+       flow_hold_slack.
+   * - R20
+     - The load-to-code bound left the switches 250 ps before the next
+       window against the 400 ps budget, and load[k] lags the window's
+       opening.
+     - medium
+     - One bound from load[k] in each mode: N·T less the load's lag, the
+       latch and driver delay and 400 ps, with the latch's closing as the
+       minimum.
+     - flow_setup_slack and flow_hold_slack in every mode at both corners
+       (flow/constraints.tcl), and the code_margin row, which measures the
+       same margin at the switch gates.
+   * - R21
+     - frame and load[k] drove an XSPICE bridge with no input capacitance.
+     - medium
+     - Every whole-circuit deck places the routed logic's clock pin and wire
+       capacitance, which the flow prints, on frame and each load.
+     - benches/include/stimulus.spice, and func at the slow corners.
+   * - R22
+     - settle's figure followed the one code delay chosen.
+     - medium
+     - The latch sets when the switches move where the code arrives before it
+       opens.
+     - settle and func at typ and slow_hot with the d_cosim delay at the
+       flow's minimum and maximum (doc/notes/timing-code-delay.md).
+   * - R24
+     - The clearance rows printed the plan's distance whatever the record
+       held, and at 850 MHz the whole channel lies inside the carrier's bin.
+     - medium
+     - The tone bench fails when an error tone above -60 dBc lies on a bin
+       that the plan does not predict; the model's 6144-slot records measure
+       the clearance from the error spectrum.
+     - tests/test_tone_bench.py (a tone on an unpredicted bin at 188 slots
+       withholds the clearance) and tests/test_model.py (a tone one bin from
+       the carrier at 6144 slots reads a negative clearance).
+   * - R25
+     - func and settle signed off a path that never passes.
+     - high
+     - Both fail when an active path shows no slots of its own.
+     - tests/test_func.py and tests/test_settle.py, with one pass line held
+       low at N=2 and N=4 and a path dead in the full-rate record only.
+   * - R26
+     - Tests of worst-of picks could not fail, the flow ignored unconstrained
+       endpoints, and the logic bench passed when its latency check compared
+       nothing.
+     - medium
+     - Figures are parsed by exact name, every worst-of pick is tested with
+       unequal values in both orders, the flow counts unconstrained
+       endpoints, loops and clock problems, and the logic bench counts its
+       compared edges.
+     - tests/printed.py and the tests that use it, tests/test_flow.py,
+       tests/test_logic_bench.py.
+   * - R27
+     - The datasheet named machine paths, carried an earlier verdict and
+       judged the stretch row itself.
+     - medium
+     - Run folders relative to the runs given, the run named by commit and
+       signoff's version, a stretch figure shown as printed.
+     - tests/test_datasheet.py renders it from a temporary folder and finds
+       no absolute path.
+   * - R28
+     - CI used 466 CPU-minutes, about four hours on two cores.
+     - high
+     - KLU in every deck but the noise run, reltol 1e-3 for the nominal tone
+       runs, settle's static levels from operating points, the
+       characterisation's DC sweep over 15 codes, and no model
+       characterisation on the nominal tone run.
+     - The per-bench CPU table of the clean-clone run
+       (doc/notes/ci-budget.md); ``ci_time`` in signoff/pending while it is
+       over 240 CPU-minutes.
    * - R29
      - The drawn path carried 4.4 mA through a 1 um Metal2 vss trunk and
        single Via2 cuts on np, and 4.25 mA through 0.4 um dump and output

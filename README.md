@@ -9,11 +9,11 @@ it, which is the point of the design: the interleaving errors stay untrimmed and
 of the channel instead of being calibrated away.
 
 ```
- samples --> elk_demux (SystemVerilog) --code[4][10]--> elk_swdrv x10 per path --+
-       ^ frame, load[3:0]                                                        v
- clk --> elk_ring (TSPC ring, ckp/ckn) --enables--> elk_muxdrv (retimed) --> elk_path x4 --> outp/outn
- nsel -----^        hold, hsel[1:0] --------------------^                        ^             |
- iref --> elk_bias (replica stack) --- vbn --------------------------------------+  elk_load (2 x rppd 50 ohm)
+ samples --> elk_demux (SystemVerilog) --code[4][10]--> elk_swdrv x10 per path (latch) --+
+       ^ frame, load[3:0]                                          ^ latch, latchb       v
+ clk --> elk_ring (TSPC ring, ckp/ckn) --enables--> elk_muxdrv (retimed) --gp, gd--> elk_path x4 --> outp/outn
+ nsel -----^        hold, hsel[1:0] --------------------^                                ^             |
+ iref --> elk_bias (replica stack) --- vbn ----------------------------------------------+  elk_load (2 x rppd 50 ohm)
 ```
 
 ## Results
@@ -193,13 +193,31 @@ largest interleaving tone. In-channel SNDR counts the DAC's own error in the cha
 error record, plus the six-bit quantisation noise taken as white through the same hold, so an
 ideal six-bit DAC reads 56.8, 57.9 and 58.7 dB at N=2, 3 and 4 (a six-bit tone swings 31.5 LSB
 each side of mid-scale, 0.14 dB less than the textbook 32).
-The tone bench runs the model on its own codes and prints `agreement_db`, the model's largest
-interleaving tone less the transistors'.
+On each mismatch sample the tone bench runs the model on its own codes and prints `agreement_db`,
+the model's largest interleaving tone less the transistors'. The nominal tone runs do not
+characterise the model, which no row judges there. The 188-slot transistor record has 10 MHz
+bins, so the tone bench requires every error tone above -60 dBc to lie on a bin that the plan
+predicts and prints the plan's clearance only then; the model's 6144-slot records measure the
+clearance from the error spectrum.
+
+## Codes at the switches
+
+Each switch driver has a latch ahead of it, a transmission gate into the driver's input node,
+which is opaque while its path passes and transparent while the path dumps. elk_muxdrv clocks
+the ten latches of its path from the pass line's taper, so they close as the window opens and
+open as it closes, and hold keeps every latch transparent so that the DC benches sweep codes.
+load[k] rises at the opening of window k, so elk_demux presents the code of path k's next window
+while path k still passes, and the switches move only after the window has closed, at a time
+that does not depend on the logic's delay wherever the code arrives before the latch opens.
+func reads `code_margin_ps`, the least time from the last edge at a path's switch gates to the
+opening of that path's next window, against 400 ps (doc/notes/timing-switch-latch.md).
 
 ## The logic
 
-elk_demux writes the N samples of a frame into its rank on frame and decodes them. Paths 0 to
-N-2 load their code on load[k], and path N-1 from a shadow copied on load[0]. A path that is not
+elk_demux writes the N samples of a frame into its rank on frame, in the middle of slot N-2, and
+decodes them. Paths 0 to N-2 load their code on load[k], and path N-1 from a shadow copied on
+load[0], so every register transfer keeps about 1.5 slots. The sample N·j+k written on frame
+edge j plays in the slot of path k that starts N+k+1.5 slots after that edge. A path that is not
 in use is held at code 0 through its register's reset. `elk_loom/logic_bench.py` checks it in
 Verilator against a Python model in every mode, through resets and changes of nsel, with a
 latency check, and runs a reset test in Icarus that counts every unknown output bit.
