@@ -90,16 +90,18 @@ XMgdn gd xd2 vss vss sg13_lv_nmos w=48u l=0.13u ng=16 m=1  $ as gp
 XMgdp gd xd2 vdd vdd sg13_lv_pmos w=112u l=0.13u ng=38 m=1  $ as gp
 
 * latch clock of the switch drivers
-* latch is a NAND of xp1 and holdn, and latchb its inverse, so that gp carries no extra load
-* and the pair moves with gp instead of one or two gates after it. The nMOS halves open 10 to
-* 20 ps before gp crosses half supply, which is safe because the switch drivers take about
-* 60 ps or more to move after gp is off. hold keeps every latch transparent.
-XMlta latch xp1 latchs vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1  $ closes the nMOS halves as gp rises, two in series into about 60 fF
-XMltb latchs holdn vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1  $ static, in series
-XMltc latch xp1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1  $ opens the nMOS halves as gp falls
-XMltd latch holdn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  $ static, small
-XMlbn latchb latch vss vss sg13_lv_nmos w=5u l=0.13u ng=2 m=1  $ latchb follows one gate later, into about 50 fF
-XMlbp latchb latch vdd vdd sg13_lv_pmos w=10u l=0.13u ng=3 m=1  $ latchb follows one gate later, into about 50 fF
+* latchb is a NOR of xp and hold, and latch its inverse, so that the pMOS halves open about
+* 110 ps and the nMOS halves about 60 ps before gp falls at slow_hot. This is safe only because
+* the switch drivers take longer than gp to turn off: at fast_cold the first switch moves
+* about 10 ps after gp is below a tenth of the supply. The nMOS halves close up to 70 ps after
+* gp rises, while the code of the window itself is still on the pins. hold keeps every latch
+* transparent.
+XMlba latchb xp vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1  $ opens the pMOS halves one gate after xp rises
+XMlbb latchb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ static, small
+XMlbc latchbs hold vdd vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ static, in series
+XMlbd latchb xp latchbs vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ closes the pMOS halves as xp falls
+XMltn latch latchb vss vss sg13_lv_nmos w=5u l=0.13u ng=2 m=1  $ latch follows one gate later, into about 50 fF
+XMltp latch latchb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 m=1  $ opens the nMOS halves
 
 * The latch pair runs about 100 um across both groups of five switch drivers beside the block,
 * at 0.2 fF/um.

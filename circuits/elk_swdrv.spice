@@ -9,12 +9,12 @@ XTN held latch in vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 $ widest that keeps t
 XTP held latchb in vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1 $ as XTN, on latchb
 
 * input inverter
-XPI inverse held vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1 $ keeps the load on the 1 kohm source near 30 fF
-XNI inverse held vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ quick fall, so xn rises early
+XPI inverse held vdd vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 m=1 $ small, because held charges through the gate
+XNI inverse held vss vss sg13_lv_nmos w=2.6u l=0.13u ng=1 m=1 $ quick fall, so xn rises early
 
 * xn stage
 XPN xn inverse vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1 $ sized for the 220 fF gate of an 8-unit cell with 6 um switches, now about a quarter of that
-XNN xn inverse vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1 $ xn falls only after xp has risen
+XNN xn inverse vss vss sg13_lv_nmos w=2.2u l=0.13u ng=1 m=1 $ xn falls only after xp has risen, lightens inverse
 
 * xp stage
 * The pull-down of xp is gated by xn, not by held, so xp falls only once xn is high and the gates cross near 0.8 vdd or above.

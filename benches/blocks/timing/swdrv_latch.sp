@@ -158,6 +158,11 @@ let worstdroop = 0
 let heldfor = 0
 let slowest = 0
 let leastlead = 1
+let firstcross = 1
+let lastcross = 0
+let lastaftergp = -1
+let leastcrossmargin = 1
+let leastmeet = 9
 
 * held nodes under short names
 let held0 = v(xswdrv0.held)
@@ -323,6 +328,46 @@ while w < 2
     if xnset > settled
       let settled = xnset
     end
+    * half-supply crossings and the level where xp meets xn
+    let xpmid = -1
+    let xnmid = -1
+    let meet = -1
+    meas tran xpmid when v(xp$&k)=$&half cross=1 from=$&opened
+    meas tran xnmid when v(xn$&k)=$&half cross=1 from=$&opened
+    meas tran meet when v(xp$&k)=v(xn$&k) cross=1 from=$&opened
+    if xpmid < 0 | xnmid < 0 | meet < 0
+      echo driver $&k window $&w has a switch crossing unmeasured
+      let failures = failures + 1
+    end
+    let meetlevel = -9
+    meas tran meetlevel find v(xp$&k) at=$&meet
+    if meetlevel < -1
+      echo driver $&k window $&w has its crossing level unmeasured
+      let failures = failures + 1
+    end
+    let meetlevel = meetlevel / full
+    if meetlevel < leastmeet
+      let leastmeet = meetlevel
+    end
+    let first = xpmid
+    let last = xnmid
+    if xnmid < xpmid
+      let first = xnmid
+      let last = xpmid
+    end
+    if first - opened < firstcross
+      let firstcross = first - opened
+    end
+    if last - opened > lastcross
+      let lastcross = last - opened
+    end
+    if last - gpfall > lastaftergp
+      let lastaftergp = last - gpfall
+    end
+    if nextrise - last < leastcrossmargin
+      let leastcrossmargin = nextrise - last
+    end
+
     let settle = settled - opened
     let margin = nextrise - settled
     if settle > worstsettle
@@ -352,7 +397,10 @@ while w < 2
     let settle_ps = settle * 1e12
     let margin_ps = margin * 1e12
     let droop_mv = (heldend - heldstart) * 1e3
+    let first_ps = (first - opened) * 1e12
+    let last_ps = (last - opened) * 1e12
     echo driver $&k window $&w rising $&rising moved $&move_mv mV while held and settled $&settle_ps ps after opening and $&margin_ps ps before the next window with the held node moved by $&droop_mv mV
+    echo driver $&k window $&w rising $&rising crosses half supply $&first_ps to $&last_ps ps after opening with xp meeting xn at $&meetlevel of the supply
     let k = k + 1
   end
   let w = w + 1
@@ -377,6 +425,12 @@ let lead_ps = leastlead * 1e12
 echo drivers moved at most $&moved_mv mV before the latch opened
 echo drivers started to move at least $&lead_ps ps after gp fell to a tenth of the supply
 echo drivers settled at most $&settle_ps ps after the latch opened and at least $&margin_ps ps before the next window
+let first_ps = firstcross * 1e12
+let last_ps = lastcross * 1e12
+let lastgp_ps = lastaftergp * 1e12
+let crossmargin_ps = leastcrossmargin * 1e12
+echo drivers crossed half supply from $&first_ps to $&last_ps ps after the latch opened, the last $&lastgp_ps ps after gp fell and $&crossmargin_ps ps before the next window
+echo drivers met at least $&leastmeet of the supply
 echo droop of the held node at most $&droop_mv mV over $&held_ps ps
 echo latch slowest mux line edge 20-80 $&slowest ps
 if slowest > 35

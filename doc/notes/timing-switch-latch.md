@@ -2,19 +2,21 @@
 
 Every elk_swdrv now has a transmission gate between its input pin and the node `held`, which drives the input inverter and the xp pull-up as the pin did before. The gate is opaque while the path passes and transparent while it dumps, so a code that arrives during the path's own window reaches the switches only after the window. The driver keeps its crossing order because both of its stages still see one signal. While the gate is closed, `held` keeps the code on the driver's own gate capacitance. It never holds longer than one window, so it has no keeper.
 
-Each elk_muxdrv makes the clock pair for its ten drivers. latch is a NAND of the taper node xp1 and holdn, and latchb is its inverse. Both are taken from the taper rather than from gp, so gp carries no extra load and the pair moves with gp rather than one or two gates behind it. With hold high, latch stays high and latchb low on every path, so the DC benches sweep codes as before.
+Each elk_muxdrv makes the clock pair for its ten drivers. latchb is a NOR of the pass line's first node xp and hold, and latch is its inverse. Both come from the start of the taper rather than from gp, so gp carries no extra load and the pair leads gp. The pMOS halves open about 110 ps and the nMOS halves about 60 ps before gp falls at slow_hot, which hides most of the driver's own delay behind the last two taper stages. This is allowed because every switch still moves only after gp is below a tenth of the supply, at fast_cold 11 ps after it. With hold high, latch stays high and latchb low on every path, so the DC benches sweep codes as before.
 
 | device | size | reason |
 |---|---|---|
 | XTN, nMOS half (elk_swdrv) | 1.2 um | widest that keeps ten gates and 20 fF of wire within 40 fF on latch |
 | XTP, pMOS half (elk_swdrv) | 1.6 um | the same on latchb |
-| XMlta, XMltb, NAND pull-down (elk_muxdrv) | 6 um each | closes the nMOS halves before gp rises, two in series into about 60 fF |
-| XMltc, NAND pull-up on xp1 | 6 um | opens the nMOS halves as gp falls |
-| XMltd, NAND pull-up on holdn | 0.5 um | static |
-| XMlbn, XMlbp, inverter to latchb | 5 and 10 um | about 50 fF |
+| XPI, XNI, input inverter (elk_swdrv) | 2.3 and 2.6 um | light on `held`, quick fall so that xn rises early |
+| XNN, xn pull-down (elk_swdrv) | 2.2 um | lightens `inverse` and still lets xp rise well before xn falls |
+| XMlba, NOR pull-down on xp (elk_muxdrv) | 6 um | opens the pMOS halves one gate after xp rises |
+| XMlbb, NOR pull-down on hold | 0.5 um | static |
+| XMlbc, XMlbd, NOR pull-up, hold and xp in series | 8 um each | closes the pMOS halves as xp falls |
+| XMltn, XMltp, inverter to latch | 5 and 12 um | about 50 fF |
 | Clatch, Clatchb | 20 fF each | estimated wire, about 100 um across both groups of five drivers at 0.2 fF/um |
 
-Ten drivers present 18.5 fF on latch and 19.1 fF on latchb, from the charge of one edge at typ, so each line carries 38.5 and 39.1 fF with the wire. The circuit now has 920 MOSFETs: two more in each of the 40 drivers and six more in each of the four elk_muxdrv.
+The other driver devices keep their sizes (XPN 8 um, XPP 12 um, XNP 2 um). Ten drivers present 18.5 fF on latch and 19.1 fF on latchb, from the charge of one edge at typ, so each line carries 38.5 and 39.1 fF with the wire. The circuit has 920 MOSFETs: two in each of the 40 drivers and six in each of the four elk_muxdrv belong to the latch.
 
 ## Block deck
 
@@ -26,30 +28,50 @@ You run it at one corner with
 
 It counts a failure when xp or xn of a driver moves by more than a tenth of the supply between gp rising and the later of the latch opening and gp falling to a tenth of the supply. It also counts a missing edge, a code step that does not fall inside the closed latch, a driver that does not settle after the latch opens and a mux line edge (20-80) slower than 35 ps. It prints the count, ends with exit status 1 when the count is not zero, and run.sh then fails.
 
+For every driver it also prints the first and last crossing of half supply by xp and xn after the latch opened, and the level at which xp meets xn, as a fraction of the supply. A failed measurement of either counts as a failure.
+
 ## Results
 
-Schematic, `benches/blocks/timing/run.sh benches/blocks/timing/swdrv_latch.sp CORNER`. Times are at half supply, and a negative time means before the gp edge. The held node is read from 30 ps after the latch has closed to 30 ps before it opens.
+Schematic, `benches/blocks/timing/run.sh benches/blocks/timing/swdrv_latch.sp CORNER`. Times are at half supply, and a negative time means before the gp edge. The latch opens when the first of its halves does. The held node is read from 30 ps after the latch has closed to 30 ps before it opens.
 
 | figure | typ | fast_cold | slow_hot |
 |---|---|---|---|
 | failures | 0 | 0 | 0 |
-| latch falls, after gp rises (ps) | -14.0 | -7.9 | -23.8 |
-| latchb rises, after gp rises (ps) | 27.4 | 19.3 | 43.1 |
-| latch rises, after gp falls (ps) | -13.5 | -9.3 | -20.7 |
-| latchb falls, after gp falls (ps) | 31.8 | 20.3 | 52.1 |
-| largest move of xp or xn before the latch opens (mV) | 18.9 | 26.6 | 14.7 |
-| first switch move after gp is below a tenth of the supply (ps) | 87.4 | 59.5 | 132.4 |
-| latch opening to xp and xn settled, worst (ps) | 289.6 | 204.2 | 438.2 |
-| switches settled before the next window, least (ps) | 474.4 | 579.2 | 294.1 |
-| droop of the held node (mV, over the closed latch) | 9.8 over 788 ps | 3.1 over 777 ps | 15.7 over 804 ps |
-| slowest gp or gd edge, 20-80 (ps) | 22.5 | 15.8 | 33.8 |
-| CPU time (s) | 97 | 108 | 114 |
+| latchb rises, after gp rises (ps) | -17.8 | -13.2 | -27.8 |
+| latch falls, after gp rises (ps) | 41.3 | 25.0 | 68.9 |
+| latchb falls, after gp falls (ps) | -72.0 | -48.9 | -111.5 |
+| latch rises, after gp falls (ps) | -40.1 | -28.3 | -59.5 |
+| largest move of xp or xn before gp is below a tenth of the supply (mV) | 55.6 | 64.7 | 37.7 |
+| first switch move after gp is below a tenth of the supply (ps) | 17.1 | 11.1 | 27.2 |
+| latch opening to the first and last half-supply crossing (ps) | 162.1 to 239.9 | 118.9 to 173.2 | 233.6 to 357.6 |
+| last half-supply crossing after gp falls (ps) | 167.9 | 124.3 | 246.0 |
+| last half-supply crossing before the next window (ps) | 577.1 | 647.2 | 455.5 |
+| latch opening to xp and xn settled, worst (ps) | 268.1 | 193.7 | 399.2 |
+| switches settled before the next window, least (ps) | 549.0 | 626.7 | 413.9 |
+| lowest level where xp meets xn (of the supply) | 0.814 | 0.801 | 0.838 |
+| droop of the held node (mV, over the closed latch) | 3.3 over 721 ps | 6.3 over 734 ps | 6.5 over 698 ps |
+| slowest gp or gd edge, 20-80 (ps) | 22.5 | 15.7 | 33.8 |
 
-The slowest mux line edge at slow_hot is 33.51 ps in the same deck with the six latch clock devices taken out, so the latch clock adds 0.3 ps. A deck with every latch tied transparent counts 40 failures at typ, one for each driver and window.
+A deck with every latch tied transparent counts 40 failures at typ, one for each driver and window.
+
+## Faster driver
+
+With the first latch clock (a NAND of the taper node xp1 and holdn, latchb its inverse), the switches crossed half supply up to 403 ps after the latch opened at slow_hot. Of that, the latch pair itself took about 75 ps, because latch rose slowly into its 60 fF and latchb followed 72 ps behind it. A rising code must pass through the pMOS half, so it waited for latchb. The driver's three stages behind `held` took most of the rest, about 210 ps even with an ideal latch clock and gates ten times wider. Resizing the six driver devices alone, in a one-driver deck with the latch pair recorded from the block deck, gained no more than 25 ps. So the pair now leads gp instead of following it, and the sizes were trimmed afterwards.
+
+Every row is from the block deck at slow_hot unless named. Times of the switches are at half supply.
+
+| attempt | opening to first and last crossing (ps) | last crossing after gp falls (ps) | opening to settled (ps) | settled before the next window (ps) | last crossing before the next window (ps) | meeting level | first move after gp off (ps) | failures |
+|---|---|---|---|---|---|---|---|---|
+| NAND of xp1, first sizes | 252.9 to 403.0 | 382.3 | 438.2 | 294.1 | 329.3 | 0.794 | 132.4 | 0 |
+| NOR of xp, first sizes | 237.0 to 379.4 | 267.9 | 414.5 | 398.1 | 433.3 | 0.795 | 26.6 | 0 |
+| NOR of xp, first sizes, fast_cold | 119.8 to 179.6 | 130.9 | 196.6 | 623.6 | 640.6 | 0.753 | 10.6 | 0 |
+| NOR of xp, XPI 2.3, XNI 2.6, XNN 2.2 um | 233.6 to 357.6 | 246.0 | 399.2 | 413.9 | 455.5 | 0.838 | 27.2 | 0 |
+
+With the first latch clock and the first sizes, the deck at fast_cold gave 129.8 to 187.2 ps, a meeting level of 0.753 and a first move 59.5 ps after gp was off, and at typ 177.2 to 266.4 ps and 0.767. The new sizes raise the meeting level to 0.80 or more at every corner of the deck.
 
 ## Hold mode
 
-With hold high every latch is transparent, so the DC benches sweep codes through it. These runs use the extracted elk_path and the other blocks as schematics:
+With hold high every latch is transparent, so the DC benches sweep codes through it. The headroom and linearity runs were made with the NAND of xp1 and the first driver sizes, on the extracted elk_path and the other blocks as schematics. The hold deck was run again with the present clock.
 
 | run | figures |
 |---|---|
@@ -65,6 +87,12 @@ The first latch clock was a NAND of gp itself and holdn, with 0.5 um transmissio
 
 A NOR of xp2 and hold, with latch as its inverse, moved latchb with gp. The inverter behind it left latch 150 to 220 ps behind gp at slow_hot, depending on the sizes, so the nMOS halves were still on when the early code step arrived, and up to 0.24 V of the new code leaked into `held`. The NAND of xp1 puts the nMOS halves first. They close 8 to 24 ps before gp rises and open 9 to 21 ps before gp falls, and the switches still move 59 ps or more after gp is off.
 
+The NAND of xp1 left the switches too slow at slow_hot, as described under Faster driver. The fix is the NOR of xp with latch as its inverse, which opens both halves ahead of gp. The same arrangement failed when it was taken from xp2, two stages later, because latch then lagged gp by 150 to 220 ps.
+
 ## Still open
 
-At slow_hot the switches settle 294 ps before the next window at N=2, against the budget of 400 ps. The transmission gate itself costs most of it. With the latch held open, a thermometer cell's driver takes 364 ps from its input step to xp settled at slow_hot, against 227 ps for the driver without the gate (schematic, a short deck of both drivers into elk_path loads, 1 kohm source with 30 ps edges). In the same deck the gate lowers the crossing of that cell's xp and xn on a falling code from 0.92 V to 0.86 V. A narrower xp pull-up speeds `held` (323 ps with 8 um, 303 ps with 6 um) but drops the crossing further, to 0.76 V and 0.67 V, so it was not adopted. Wider gates need more than 40 fF on the latch pair.
+Measured from the latch opening, the last crossing at slow_hot is 358 ps, not the 250 ps that was sought, because the opening itself moved 111 ps ahead of gp. From gp falling it is 246 ps, and the switches settle 414 ps before the next window at N=2. These are block-deck figures at N=2 and the whole-circuit benches (func, settle) have not been run with this clock.
+
+The first switch moves only 11 ps after gp is off at fast_cold, and xp or xn has moved up to 65 mV by then. Mismatch between the taper and the drivers was not simulated, so you should check this lead with samples before relying on it.
+
+The nMOS halves now close up to 69 ps after gp rises at slow_hot. A code that changes at the pins in the first 70 ps of the path's own window would reach `held`. In the deck the earliest step comes 0.55 slot after the window edge.
