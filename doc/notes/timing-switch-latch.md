@@ -77,7 +77,7 @@ With hold high every latch is transparent, so the DC benches sweep codes through
 |---|---|
 | `signoff sim -j 1 signoff/elk_loom.toml headroom --corner typ` | mux, switch and source margins 341.0, 129.0 and 230.0 mV, as before the latch |
 | `signoff sim -j 1 --samples 2 signoff/elk_loom.toml linearity --corner typ` | INL 0.082 and 0.125 LSB, DNL 0.107 and 0.114 LSB, LSB 3.25 to 3.27 mV |
-| `benches/blocks/timing/run.sh benches/blocks/timing/muxdrv_hold.sp typ` (schematic) | latch at least 1.1998 V and latchb at most 4 uV on every path for every hsel, and at DC with the clock stopped high and low, no errors |
+| `benches/blocks/timing/run.sh benches/blocks/timing/muxdrv_hold.sp typ` (schematic) | latch at least 1.19996 V and latchb at most 0.38 mV on every path for every hsel, and at DC with the clock stopped high and low, no errors |
 
 The new devices move the kit's mismatch draws, which follow the netlist order, so a seed no longer draws what it drew before the latch.
 
