@@ -90,17 +90,17 @@ XMgdn gd xd2 vss vss sg13_lv_nmos w=48u l=0.13u ng=16 m=1  $ as gp
 XMgdp gd xd2 vdd vdd sg13_lv_pmos w=112u l=0.13u ng=38 m=1  $ as gp
 
 * latch clock of the switch drivers
-* latchb is a NOR of xp and hold, and latch its inverse, so that the pMOS halves open about
-* 110 ps and the nMOS halves about 60 ps before gp falls at slow_hot. This is safe only because
-* the switch drivers take longer than gp to turn off: at fast_cold the first switch moves
-* about 10 ps after gp is below a tenth of the supply. The nMOS halves close up to 70 ps after
-* gp rises, while the code of the window itself is still on the pins. hold keeps every latch
-* transparent.
-XMlba latchb xp vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1  $ opens the pMOS halves one gate after xp rises
+* latchb is a NOR of gd and hold, and latch its inverse. Taken from a taper node, the clock
+* loaded the pass line's stages and not the dump line's, which moved gp against gd by enough
+* to put the next handover into the settle reading at slow_hot. gd carries the 140 um dump
+* gates, so the NOR's input adds about 2 % to it. gd rises on the ckp edge that closes the
+* window, one gate before gp falls, so the latch opens about as gp falls. hold keeps every
+* latch transparent.
+XMlba latchb gd vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1  $ opens the pMOS halves as gd rises
 XMlbb latchb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ static, small
 XMlbc latchbs hold vdd vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ static, in series
-XMlbd latchb xp latchbs vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ closes the pMOS halves as xp falls
-XMltn latch latchb vss vss sg13_lv_nmos w=5u l=0.13u ng=2 m=1  $ latch follows one gate later, into about 50 fF
+XMlbd latchb gd latchbs vdd sg13_lv_pmos w=8u l=0.13u ng=3 m=1  $ closes the pMOS halves as gd falls
+XMltn latch latchb vss vss sg13_lv_nmos w=5u l=0.13u ng=2 m=1  $ latch follows one gate later, into about 40 fF
 XMltp latch latchb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 m=1  $ opens the nMOS halves
 
 * The latch pair runs about 100 um across both groups of five switch drivers beside the block,

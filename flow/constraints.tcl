@@ -76,14 +76,20 @@ set_case_analysis [expr {$nsel & 1}] [get_ports {nsel[0]}]
 # open when it ends. The switches must then settle 400 ps before the path's next window,
 # N slots after the one that load[k] opens, so the latest arrival counted from load[k] is
 # N slots less the load's lag behind its window (at most 0.05 ns in the ring's block
-# deck), the latch and driver delay and those 400 ps. The latch and driver delay is a
-# budget until the latch is characterised.
-# The earliest arrival is the latch's closing. load[k] lags its window in the block deck,
-# so the latch closes before it, and 0.05 ns is left for the latch's hold.
+# deck), the latch and driver delay and those 400 ps. The latch and driver delay is kept
+# at a budget of 0.2 ns here. The latch's block deck measures 0.36 to 0.44 ns from its
+# opening to the last switch edge at slow_hot, and func's code margin judges the switches
+# themselves (doc/notes/timing-switch-latch.md).
+# The earliest arrival is the latch's closing, which follows gd's fall: 0.13 ns after gp
+# rises at fast_cold and 0.34 ns at slow_hot in the latch's block deck. The slow library
+# is held to the slow figure, every other to 0.14 ns.
 set load_lag 0.05
 set latch_driver 0.2
 set switch_settling 0.4
-set latch_closing 0.05
+set latch_closing 0.14
+if {[info exists ::env(ELK_LIBERTY)] && [string match *slow* [file tail $::env(ELK_LIBERTY)]]} {
+  set latch_closing 0.34
+}
 set code_margin [expr {$load_lag + $latch_driver + $switch_settling}]
 set_load 0.04 [get_ports {code[*]}]
 for {set k 0} {$k < $paths} {incr k} {

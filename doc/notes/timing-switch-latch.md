@@ -2,7 +2,7 @@
 
 Every elk_swdrv now has a transmission gate between its input pin and the node `held`, which drives the input inverter and the xp pull-up as the pin did before. The gate is opaque while the path passes and transparent while it dumps, so a code that arrives during the path's own window reaches the switches only after the window. The driver keeps its crossing order because both of its stages still see one signal. While the gate is closed, `held` keeps the code on the driver's own gate capacitance. It never holds longer than one window, so it has no keeper.
 
-Each elk_muxdrv makes the clock pair for its ten drivers. latchb is a NOR of the pass line's first node xp and hold, and latch is its inverse. Both come from the start of the taper rather than from gp, so gp carries no extra load and the pair leads gp. The pMOS halves open about 110 ps and the nMOS halves about 60 ps before gp falls at slow_hot, which hides most of the driver's own delay behind the last two taper stages. This is allowed because every switch still moves only after gp is below a tenth of the supply, at fast_cold 11 ps after it. With hold high, latch stays high and latchb low on every path, so the DC benches sweep codes as before.
+Each elk_muxdrv makes the clock pair for its ten drivers. latchb is a NOR of the dump line gd and hold, and latch is its inverse. gd carries the 140 um dump gates, so the NOR's input adds about 2 % to its load and the pass and dump tapers stay matched. gd rises on the ckp edge that closes the window, one gate before gp falls, so the latch opens about as gp falls, and it closes after gd falls, 0.13 ns after gp rises at fast_cold and 0.34 ns at slow_hot. The routed logic's earliest code comes 0.28 ns (fast library) and 0.62 ns (slow library) after load[k]. With hold high, latch stays high and latchb low on every path, so the DC benches sweep codes as before. The sections below that name the NOR of xp describe the clock before this one.
 
 | device | size | reason |
 |---|---|---|
@@ -96,3 +96,29 @@ Measured from the latch opening, the last crossing at slow_hot is 358 ps, not th
 The first switch moves only 11 ps after gp is off at fast_cold, and xp or xn has moved up to 65 mV by then. Mismatch between the taper and the drivers was not simulated, so you should check this lead with samples before relying on it.
 
 The nMOS halves now close up to 69 ps after gp rises at slow_hot. A code that changes at the pins in the first 70 ps of the path's own window would reach `held`. In the deck the earliest step comes 0.55 slot after the window edge.
+
+## Latch clock from gd
+
+The NOR of xp, like the NAND of xp1 before it, hung its input on the pass line's taper and not on the dump line's. In the whole circuit at slow_hot that moved gp against gd, and with it the next handover against the slot-end reading: settle read 1.03 LSB at slow_hot with the NAND of xp1 (0.35 LSB before the latch). The same dump-line load added to xd1 as a dummy took it to 0.63 LSB, and a clock from gd, which leaves both tapers alone, to 0.545 LSB. What was left came from the dumped path's code step, which now lands in the next slot every time: its kick on the gate line vbn outlasts the slot, and the gate line's decoupling went from 5.4 to 21.6 pF (elk_bias), which took settle to 0.483 LSB at slow_hot.
+
+All figures are `signoff sim signoff/elk_loom.toml BENCH --corner CORNER`, schematic blocks with the extracted path.
+
+| clock and driver | settle, slow_hot (LSB) | settle, typ (LSB) | code_margin_ps, slow_hot |
+|---|---|---|---|
+| NAND of xp1, first sizes, 5.4 pF | 1.027 | 0.327 | 309.8 |
+| NAND of xp1, first sizes, 21.6 pF | 0.957 | 0.247 | |
+| NAND of xp1 with a matched dummy on xd1, first sizes, 5.4 pF | 0.631 | | |
+| NOR of gd, first sizes, 5.4 pF | 0.545 | | 305.5 |
+| NOR of gd, first sizes, 21.6 pF | 0.481 | 0.150 | |
+| NOR of gd, new sizes, 5.4 pF | 0.533 | | 329.6 |
+| NOR of gd, new sizes, 21.6 pF (adopted) | 0.483 | 0.140 | |
+
+The adopted design reads 0.286 LSB at slow_cold and 0.146 LSB at fast_cold.
+
+## Code margin
+
+The code_margin row asks for the last switch edge 400 ps before the path's next window. At N=2 on slow_hot, where a path dumps for one slot, the three attempts above read 309.8, 305.5 and 329.6 ps. The NOR of xp, which opens the latch 110 ps before gp falls, gave 455.5 ps from the last crossing to the next window in the block deck, but it is the clock that loaded the pass line's taper. The driver's three stages take about 210 ps behind `held` even with an ideal latch clock, so the row stands in `signoff/pending` with its best figure.
+
+## Block deck with the gd clock
+
+With the gd clock the block deck counts no failure at typ and fast_cold. At slow_hot it counts 22: the even drivers step 0.55 slot after the clock edge, about 126 ps after gp rises, and the gd-clocked latch closes only 337 ps after gp rises there, so their falling steps pass into `held` before the latch has closed. The routed logic's earliest code at the slow corner comes 0.62 ns after load[k], well after the closing, so func does not see it, but the deck's case is kept as it is and listed in `signoff/pending` as swdrv_latch_slow_hot.
