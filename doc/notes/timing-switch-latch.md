@@ -10,13 +10,13 @@ Each elk_muxdrv makes the clock pair for its ten drivers. latchb is a NOR of the
 | XTP, pMOS half (elk_swdrv) | 1.6 um | the same on latchb |
 | XPI, XNI, input inverter (elk_swdrv) | 2.3 and 2.6 um | light on `held`, quick fall so that xn rises early |
 | XNN, xn pull-down (elk_swdrv) | 2.2 um | lightens `inverse` and still lets xp rise well before xn falls |
-| XMlba, NOR pull-down on xp (elk_muxdrv) | 6 um | opens the pMOS halves one gate after xp rises |
+| XMlba, NOR pull-down on gd (elk_muxdrv) | 3 um | opens the pMOS halves one gate after gd rises |
 | XMlbb, NOR pull-down on hold | 0.5 um | static |
-| XMlbc, XMlbd, NOR pull-up, hold and xp in series | 8 um each | closes the pMOS halves as xp falls |
-| XMltn, XMltp, inverter to latch | 5 and 12 um | about 50 fF |
+| XMlbc, XMlbd, NOR pull-up, hold and gd in series | 8 um each | closes the pMOS halves as gd falls |
+| XMltn, XMltp, inverter to latch | 5 and 12 um | about 40 fF |
 | Clatch, Clatchb | 20 fF each | estimated wire, about 100 um across both groups of five drivers at 0.2 fF/um |
 
-The other driver devices keep their sizes (XPN 8 um, XPP 12 um, XNP 2 um). Ten drivers present 18.5 fF on latch and 19.1 fF on latchb, from the charge of one edge at typ, so each line carries 38.5 and 39.1 fF with the wire. The circuit has 920 MOSFETs: two in each of the 40 drivers and six in each of the four elk_muxdrv belong to the latch.
+The other driver devices keep their sizes (XPN 8 um, XPP 12 um, XNP 2 um). Ten drivers present 18.5 fF on latch and 19.1 fF on latchb, from the charge of one edge at typ, so each line carries 38.5 and 39.1 fF with the wire. Two MOSFETs in each of the 40 drivers and six in each of the four elk_muxdrv belong to the latch, and the whole circuit holds 924.
 
 ## Block deck
 
