@@ -15,3 +15,15 @@ Near the limit the looser tolerance moves the largest interleaving tone by 0.2 d
 harmonic figure by 0.02 dB. The nominal tone, 15 dB under the limit, moves by 0.9 dB, which is
 the numerical floor that the tolerance sets. Each run takes 29 % less CPU time. The settle and
 func decks keep `reltol=1e-4`.
+
+## Nominal runs at 1e-3 on KLU
+
+The nominal tone runs judge only the harmonic and supply rows, so they now run at `reltol=1e-3`
+on KLU, and the mismatch samples stay at `3e-4`. Checked once at typ with the nominal seed, on the
+circuit before the latches (`signoff sim signoff/elk_loom.toml tone --corner typ`, two copies of
+the project run side by side on the same machine):
+
+| setting | interleave_dbc | harmonic_dbc | idd_ma | transient (wall, one core) |
+|---|---|---|---|---|
+| 3e-4, Sparse 1.3 | -71.08 | -44.96 | 26.117 | 18 min 09 s |
+| 1e-3, KLU | -70.75 | -45.08 | 26.145 | 11 min 42 s |
