@@ -10,15 +10,20 @@ it, and says where that part is not built yet.
 
 Still open:
 
-- R11 and R19 to R22: the codes still leave the logic at load[k] without a
-  latch at the switches, so the load-to-code bound misses at N=2 on the slow
-  corner (``elk_loom:spec:flow_setup_slack`` and ``flow`` in signoff/pending).
-  R19 to R22 are not built.
-- R24 to R28: the clearance rows, the dead-path checks of func and settle, the
-  worst-of tests, the datasheet's run names and the CI budget are not built
-  (``ci_time`` in signoff/pending).
-- R30 and R31 leave budgets of the plan open: the resistive full scale at
-  slow_cold (``rc_fullscale``) and the output pole (``output_pole``).
+- R19 and R20: the latch is built and no switch moves inside its own window,
+  but at N=2 on the slow corners the switches settle about 320 to 340 ps
+  before the next window against 400 ps (``elk_loom:spec:code_margin`` in
+  signoff/pending), and the latch's block deck counts failures at slow_hot
+  for a code step earlier than the routed logic can make
+  (``swdrv_latch_slow_hot``).
+- R22: at N=4 on the slow corner the routed logic's code comes after the
+  latch has opened, so settle there still follows the delay
+  (doc/notes/timing-code-delay.md).
+- R28: CI is over its 240 CPU-minutes (``ci_time``).
+- With the latch the model's agreement on one tone sample is outside 3 dB
+  (``elk_loom:spec:model_agreement``).
+- R30 leaves the resistive full scale at slow_cold open (``rc_fullscale``).
+  The crossed corners have not been run on this design (``corners``).
 
 .. list-table::
    :header-rows: 1
