@@ -38,33 +38,37 @@ the run folders elk_loom and elk_path under DIR instead).
 | `make corners` | the crossed corners, written to `doc/corners.md` |
 | `make datasheet` | `doc/datasheet.md` and its plots from the sign-off runs |
 
-In the clean-clone run of `.ci/run` (empty HOME, 8 cores) with the redrawn path and the
-top-level branches, every row of the specification was met except one, which stands in
-`signoff/pending` with its attempts. Worst figures over the corners and mismatch samples,
-transistors with the drawn path extracted and the other blocks as schematics, unless named:
+In the clean-clone run of `.ci/run` (empty HOME, 8 cores) with the latches at the switches and the
+loads at the window openings, every row of the specification was met except the model's
+agreement on one tone sample, and the project's code_margin row was missed at the slow corners.
+Both stand in `signoff/pending`. Worst figures over the corners and mismatch samples, transistors
+with the drawn path extracted and the other blocks as schematics, unless named:
 
 | row | limit | worst |
 |---|---|---|
-| INL, DNL (20 samples) | 0.5, 0.4 LSB | 0.161, 0.143 LSB |
-| settle, N=4 | 0.5 LSB | 0.352 LSB (slow_hot), 0.060 at typ |
-| function, every mode | 1 LSB | 0.221 LSB (typ) |
-| full-scale current | 3.6 to 4.4 mA | 3.87 to 4.34 mA |
+| INL, DNL (20 samples) | 0.5, 0.4 LSB | 0.143, 0.128 LSB |
+| settle, N=4 | 0.5 LSB | 0.483 LSB (slow_hot), 0.140 at typ |
+| function, every mode | 1 LSB | 0.127 LSB (slow_cold) |
+| full-scale current | 3.6 to 4.4 mA | 3.86 to 4.33 mA |
 | headroom margins, mux, switch, source | 0 mV | 339, 113, 59 mV |
-| interleaving tone at 850 MHz (5 samples) | -40 dBc | -48.62 dBc, 87 MHz outside the channel |
-| interleaving tone at 666 and 474 MHz, model (10 samples) | -40 dBc | -47.13 and -48.70 dBc |
+| code margin at the switches (project row) | 400 ps | 318 ps (slow_cold, open), 505 ps at typ |
+| interleaving tone at 850 MHz (5 samples) | -40 dBc | -46.48 dBc, 87 MHz outside the channel |
+| interleaving tone at 666 and 474 MHz, model (10 samples) | -40 dBc | -47.22 and -47.47 dBc |
 | in-channel SNDR, model, every centre (10 samples) | 52 dB, stretch 55 dB | 56.74 dB |
-| harmonic spur at 850 MHz | -38 dBc | -44.96 dBc |
-| supply current, typ | 40 mA | 26.12 mA |
-| model minus transistors, interleaving tone at 850 MHz (5 samples) | within 3 dB | -1.57 to +2.39 dB |
-| logic bench, reset test, routing violations | 0 | 0, 0, 0 |
-| setup and hold slack of elk_demux | 0 ns | -0.286 ns (N=2, slow, open) and +0.011 ns |
+| harmonic spur at 850 MHz | -38 dBc | -43.19 dBc |
+| supply current, typ | 40 mA | 26.70 mA |
+| model minus transistors, interleaving tone at 850 MHz (5 samples) | within 3 dB | -3.38 dB (sample 5, open) to +0.48 dB |
+| logic bench, reset test | 0 | 0, 0 |
 
 Both records of the tone bench are the mean of the output over each sixteenth of a slot, and the
 model carries each path's dynamic offset and gain and each side's edges against its current
-(doc/notes/model-agreement.md). At N=2 on the slow corner the routed logic leaves the code pins
-0.735 ns after load[k], which reaches the switch drivers about 50 ps before the path's own window
-and leaves no time for the settling that the flow's bound asks for (doc/notes/flow-timing.md,
-doc/notes/timing-code-arrival.md).
+(doc/notes/model-agreement.md). With the latch at the switches the model's largest interleaving
+tone at 850 MHz reads 3.38 dB below the transistors' on one of the five samples, which stands
+open in `signoff/pending`. At N=2 on the slow corners the switches settle about 320 to 340 ps
+before the path's next window against the 400 ps of the code_margin row, also open
+(doc/notes/timing-switch-latch.md). The routed logic leaves the code pins 0.62 to 0.77 ns after
+load[k] on the slow library and meets its setup and hold bounds in every mode
+(doc/notes/flow-timing.md, doc/notes/timing-code-delay.md).
 
 The block decks of the timing give, on the schematic with the top level's clock branches of the
 first drawing's floorplan: mux gate edges 20-80 in 22.0 ps at typ and 33.1 ps at slow_hot (budget
