@@ -75,8 +75,8 @@ first drawing's floorplan: mux gate edges 20-80 in 22.0 ps at typ and 33.1 ps at
 35 ps), a spread of the worst line edge over the paths of 0.06 to 0.13 ps across the corners
 (budget 1 ps), and a 1-sigma spread of each line edge over ten seeds at typ of 0.8 to 1.7 ps
 against the four-path mean (budget 0.8 ps, missed, listed in `signoff/pending`). The crossed
-corners are in `doc/corners.md`, from a run before the routed code delay, the model, the redrawn
-path and the top-level branches were in.
+corners in `doc/corners.md` come from a run before the routed code delay, the model, the redrawn
+path, the top-level branches and the latches were in, and have not been run on this design.
 
 ## Frequency plan
 
