@@ -18,10 +18,10 @@ clean-clone CI run.
 |---|---|---|---|
 | settle, error (LSB) | typ | 0.140 | 0.138 |
 | settle, error (LSB) | slow_hot | 0.483 | 0.498 |
-| func, error (LSB) | typ | FUNC_TYP_ERR | 0.057 |
-| func, error (LSB) | slow_hot | FUNC_SH_ERR | 0.129 |
-| func, code_margin_ps | typ | FUNC_TYP_MARGIN | 504.5 |
-| func, code_margin_ps | slow_hot | FUNC_SH_MARGIN | 338.1 |
+| func, error (LSB) | typ | 0.064 | 0.057 |
+| func, error (LSB) | slow_hot | 0.115 | 0.129 |
+| func, code_margin_ps | typ | 504.5 | 504.5 |
+| func, code_margin_ps | slow_hot | 329.8 | 338.1 |
 
 At typ the two delays give the same settle figure within 0.002 LSB. At slow_hot they differ by
 0.015 LSB and both stay under 0.5 LSB, with little to spare.
