@@ -23,7 +23,8 @@ clean-clone CI run.
 | func, code_margin_ps | typ | 504.5 | 504.5 |
 | func, code_margin_ps | slow_hot | 329.8 | 338.1 |
 
-At typ the two delays give the same settle figure within 0.002 LSB. At slow_hot they differ by
+At typ the code waits at the latch with either delay, so the code margin is the same to the
+picosecond and settle agrees within 0.002 LSB. At slow_hot they differ by
 0.015 LSB and both stay under 0.5 LSB, with little to spare.
 
 ## Steps that do not alternate
