@@ -61,3 +61,7 @@ mismatch tone run now takes about 20 minutes of one core under the full load of 
 tone runs alone use most of the 240 CPU-minutes. Against the run before the latches (tone 144.8,
 model 62.0, func 48.9, settle 29.7, linearity 28.4), settle fell by two fifths and func by a
 tenth, and tone and model rose. The budget is not met (`ci_time` in signoff/pending).
+
+The whole run took 5398 s of wall time and 447.2 CPU-minutes (.ci/run's own print). elk_loom's
+four faults took 2140 s of wall time, most of it the ten model samples that path_enable_stage
+reruns two at a time, and elk_path's configuration about 5 minutes.
