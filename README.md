@@ -52,7 +52,7 @@ with the drawn path extracted and the other blocks as schematics, unless named:
 | full-scale current | 3.6 to 4.4 mA | 3.86 to 4.33 mA |
 | headroom margins, mux, switch, source | 0 mV | 339, 113, 59 mV |
 | code margin at the switches (project row) | 400 ps | 318 ps (slow_cold, open), 505 ps at typ |
-| interleaving tone at 850 MHz (5 samples) | -40 dBc | -46.48 dBc, 87 MHz outside the channel |
+| interleaving tone at 850 MHz, error record (output less the ideal codes), 5 mismatch samples at typ only | -40 dBc | -46.48 dBc, 87 MHz outside the channel |
 | interleaving tone at 666 and 474 MHz, model (10 samples) | -40 dBc | -47.22 and -47.47 dBc |
 | in-channel SNDR, model, every centre (10 samples) | 52 dB, stretch 55 dB | 56.74 dB |
 | harmonic spur at 850 MHz | -38 dBc | -43.19 dBc |
